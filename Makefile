@@ -1,0 +1,60 @@
+# ---------------------------------------------------------------------------
+# Makefile: netlists, simulations and checks of gibfold
+# ---------------------------------------------------------------------------
+
+SHELL   := /bin/bash
+BUILD   := build
+LEAVES  := $(basename $(notdir $(wildcard xschem/gibfold_*.sch)))
+NETLIST := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+
+.PHONY: all netlists schematics rtl test encoder-cosim sim clean
+
+all: netlists rtl
+
+# ---------------------------------------------------------------------------
+# Leaf netlists from xschem
+# ---------------------------------------------------------------------------
+
+netlists: $(NETLIST)
+
+# Parallel xschem runs need their own undo store and an existing ~/.xschem.
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $< >$(@D)/$*.log 2>&1
+	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Generated sheets (core, front-end leaves), from their drawing scripts
+# ---------------------------------------------------------------------------
+
+schematics:
+	cd xschem/draw && for script in gibfold_*.py; do python3 $$script; done
+
+# ---------------------------------------------------------------------------
+# Encoder for d_cosim
+# ---------------------------------------------------------------------------
+
+ENCODER := rtl/gibfold_encoder_cosim.sv rtl/gibfold_encoder.sv
+
+rtl: $(BUILD)/rtl/gibfold_encoder_cosim.vvp
+
+$(BUILD)/rtl/gibfold_encoder_cosim.vvp: $(ENCODER)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s gibfold_encoder_cosim -o $@ $^
+
+encoder-cosim: $(BUILD)/rtl/gibfold_encoder_cosim.vvp
+	ngspice -b benches/blocks/encoder_cosim.sp 2>&1 | tee $(BUILD)/rtl/encoder_cosim.log
+	grep -q '^encoder_cosim_failures = 0$$' $(BUILD)/rtl/encoder_cosim.log
+
+# ---------------------------------------------------------------------------
+# Tests and the whole converter at typical
+# ---------------------------------------------------------------------------
+
+test: all
+	python3 -m pytest -q
+
+sim: all
+	python3 benches/adc.py
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,127 @@
+trim: trim DAC span and step of slices 0, 2 and 13, CLK low
+* ---------------------------------------------------------------------------
+* trim.sp: DC crossings of the trimmed slice currents at every code
+* ---------------------------------------------------------------------------
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/gibfold_ladder.spice
+.include ../build/xschem/gibfold_bias.spice
+.include ../build/xschem/gibfold_preamp.spice
+.include ../build/xschem/gibfold_core.spice
+.include ../build/xschem/gibfold_msb_path.spice
+.include ../build/xschem/gibfold_trimdac.spice
+.include ../build/xschem/gibfold_comparator.spice
+.include ../build/xschem/gibfold_msb_comparator.spice
+.include ../build/xschem/gibfold_clock_driver.spice
+.include ../spice/gibfold_frontend.spice
+.include ../spice/gibfold_slice.spice
+
+.param vdd=1.8 vcm=1.2 lsb=15.625m
+
+* Supplies and references
+vdd vdd 0 {vdd}
+vrefp refp_source 0 {vcm + 17 * lsb}
+vrefn refn_source 0 {vcm - 17 * lsb}
+rrefp refp_source vrefp 10
+rrefn refn_source vrefn 10
+
+* Balanced input generator, 50 ohm each side
+vdiff vd 0 0
+einp inp_source 0 vol='vcm + v(vd) / 2'
+einn inn_source 0 vol='vcm - v(vd) / 2'
+rinp inp_source inp 50
+rinn inn_source inn 50
+
+* Clock held low
+vclk clk_source 0 0
+rclk clk_source clk 50
+xclock vdd 0 clk clk_buf gibfold_clock_driver
+
+* Front end
+xfront vdd 0 inp inn vrefp vrefn
++ o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n o8p o8n o9p o9n o10p o10n o11p o11n o12p o12n o13p o13n o14p o14n o15p o15n
++ hip hin lop lon vbt0 vbt1 vbt2 vbc gibfold_frontend
+
+* Measured slices: core ammeter, trim DAC, slice ammeter, comparator
+vc0p o0p n0p 0
+vc0n o0n n0n 0
+xtrim0 vdd 0 code0 code1 code2 code3 code4 n0p n0n vbt0 gibfold_trimdac
+vi0p n0p s0p 0
+vi0n n0n s0n 0
+xcomp0 vdd 0 s0p s0n clk_buf q0 qb0 vbc gibfold_comparator
+vc2p o2p n2p 0
+vc2n o2n n2n 0
+xtrim2 vdd 0 code0 code1 code2 code3 code4 n2p n2n vbt2 gibfold_trimdac
+vi2p n2p s2p 0
+vi2n n2n s2n 0
+xcomp2 vdd 0 s2p s2n clk_buf q2 qb2 vbc gibfold_comparator
+vc13p o13p n13p 0
+vc13n o13n n13n 0
+xtrim13 vdd 0 code0 code1 code2 code3 code4 n13p n13n vbt1 gibfold_trimdac
+vi13p n13p s13p 0
+vi13n n13n s13n 0
+xcomp13 vdd 0 s13p s13n clk_buf q13 qb13 vbc gibfold_comparator
+
+* Other slices at mid code
+vlow low 0 0
+vhigh high 0 {vdd}
+xslice1 vdd 0 o1p o1n clk_buf q1 qb1 low low low low high vbt1 vbc gibfold_slice
+xslice3 vdd 0 o3p o3n clk_buf q3 qb3 low low low low high vbt1 vbc gibfold_slice
+xslice4 vdd 0 o4p o4n clk_buf q4 qb4 low low low low high vbt0 vbc gibfold_slice
+xslice5 vdd 0 o5p o5n clk_buf q5 qb5 low low low low high vbt1 vbc gibfold_slice
+xslice6 vdd 0 o6p o6n clk_buf q6 qb6 low low low low high vbt2 vbc gibfold_slice
+xslice7 vdd 0 o7p o7n clk_buf q7 qb7 low low low low high vbt1 vbc gibfold_slice
+xslice8 vdd 0 o8p o8n clk_buf q8 qb8 low low low low high vbt0 vbc gibfold_slice
+xslice9 vdd 0 o9p o9n clk_buf q9 qb9 low low low low high vbt1 vbc gibfold_slice
+xslice10 vdd 0 o10p o10n clk_buf q10 qb10 low low low low high vbt2 vbc gibfold_slice
+xslice11 vdd 0 o11p o11n clk_buf q11 qb11 low low low low high vbt1 vbc gibfold_slice
+xslice12 vdd 0 o12p o12n clk_buf q12 qb12 low low low low high vbt0 vbc gibfold_slice
+xslice14 vdd 0 o14p o14n clk_buf q14 qb14 low low low low high vbt2 vbc gibfold_slice
+xslice15 vdd 0 o15p o15n clk_buf q15 qb15 low low low low high vbt1 vbc gibfold_slice
+xmsbhi vdd 0 hip hin clk_buf msb_hi gibfold_msb_comparator
+xmsblo vdd 0 lop lon clk_buf msb_lo gibfold_msb_comparator
+
+* Trim code of the measured slices
+vcode0 code0 0 0
+vcode1 code1 0 0
+vcode2 code2 0 0
+vcode3 code3 0 0
+vcode4 code4 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
+* Headroom at the crossing of slice 0 (transition 34)
+alter vdiff dc = 31.25m
+op
+let pair_margin = @m.xfront.xcore.xma0_2.msky130_fd_pr__nfet_01v8[vds] - @m.xfront.xcore.xma0_2.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_margin = @m.xfront.xcore.xmt0_2.msky130_fd_pr__nfet_01v8[vds] - @m.xfront.xcore.xmt0_2.msky130_fd_pr__nfet_01v8[vdsat]
+let preamp_margin = @m.xfront.xpre8.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xfront.xpre8.xm5.msky130_fd_pr__nfet_01v8[vdsat]
+let division_vds = v(s0p) - v(xfront.xcore.fp0)
+let tail_current = @m.xfront.xcore.xmt0_2.msky130_fd_pr__nfet_01v8[id]
+print pair_margin tail_margin preamp_margin division_vds tail_current > headroom.txt
+let supply = v(vdd)
+set supply_volts = "$&supply"
+
+* Every code across the three crossings
+let n = 0
+while n < 32
+  let bit = $supply_volts * (floor(n / 1) - 2 * floor(n / 2))
+  alter vcode0 dc = $&bit
+  let bit = $supply_volts * (floor(n / 2) - 2 * floor(n / 4))
+  alter vcode1 dc = $&bit
+  let bit = $supply_volts * (floor(n / 4) - 2 * floor(n / 8))
+  alter vcode2 dc = $&bit
+  let bit = $supply_volts * (floor(n / 8) - 2 * floor(n / 16))
+  alter vcode3 dc = $&bit
+  let bit = $supply_volts * (floor(n / 16) - 2 * floor(n / 32))
+  alter vcode4 dc = $&bit
+  dc vdiff -93.75m 140.625m 3.90625m
+  wrdata trim_code{$&n}.txt i(vi0p) i(vi0n) i(vi2p) i(vi2n) i(vi13p) i(vi13n) i(vc0p) i(vc0n) i(vc2p) i(vc2n) i(vc13p) i(vc13n)
+  let n = n + 1
+end
+.endc
+.end

@@ -1,0 +1,6 @@
+# ---------------------------------------------------------------------------
+# xschemrc: kit set-up plus the gibfold leaf cells
+# ---------------------------------------------------------------------------
+
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
