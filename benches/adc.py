@@ -36,7 +36,7 @@ LATENCY_CYCLES = 6
 AMPLITUDE = 0.5 * 10 ** (-1 / 20)
 FREQUENCY = SINE_CYCLES / SAMPLES / PERIOD
 START_CODE = 16
-TRIM_STEP_LSB = 0.185
+TRIM_STEP_LSB = 0.2
 TRIM_POLARITY = -1
 
 RAMP_START = FIRST_EDGE + RESET_CYCLES * PERIOD
@@ -106,7 +106,9 @@ def deck(folder, header, netlist, vdd):
         "",
         "* Encoder in d_cosim, bridges at 10 ps because XSPICE defaults to 1 ns",
         f"vreset reset 0 PWL(0 0 {edge(1):.6g} 0 {edge(1) + 100e-12:.6g} {vdd})",
-        f".model to_logic adc_bridge in_low={0.4 * vdd:.4f} in_high={0.6 * vdd:.4f} rise_delay=10p fall_delay=10p",
+        # One threshold: a level between two leaves the bridge unknown, and a 1-X-0 clock edge
+        # then clocks the encoder twice.
+        f".model to_logic adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=10p fall_delay=10p",
         ".model to_analog dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p",
         '.model encoder d_cosim simulation="ivlng" delay=10p sim_args=["encoder.vvp"]',
         f"abridge [clk_buf reset msb_hi msb_lo {' '.join(f'c{k}' for k in reversed(range(16)))}]",

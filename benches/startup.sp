@@ -20,7 +20,7 @@ startup: power-up of gibfold_bias with late references
 * Supply ramp, then references spreading from their common value
 * ---------------------------------------------------------------------------
 
-vdd vdd_source 0 pwl(0 0 {ramp_start} 0 {ramp_end} {vdd})
+vdd vdd_source 0 pwl(0 0 {ramp_start} 0 {ramp_start + supply_rise} {vdd})
 rdd vdd_source vdd 1
 
 * On-chip decoupling, estimated

@@ -1,6 +1,6 @@
 trim: trim DAC span and step of slices 0, 2 and 13, CLK low
 * ---------------------------------------------------------------------------
-* trim.sp: DC crossings of the trimmed slice currents at every code
+* trim.sp: fold ramp and trim currents of three slices, every code
 * ---------------------------------------------------------------------------
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -26,7 +26,8 @@ rrefp refp_source vrefp 10
 rrefn refn_source vrefn 10
 
 * Balanced input generator, 50 ohm each side
-vdiff vd 0 0
+* Up and down at 0.1 LSB/ns, then held while the codes step
+vdiff vd 0 PWL(0 -0.09375 5e-08 -0.09375 2e-07 0.140625 3.5e-07 -0.09375)
 einp inp_source 0 vol='vcm + v(vd) / 2'
 einn inn_source 0 vol='vcm - v(vd) / 2'
 rinp inp_source inp 50
@@ -81,12 +82,20 @@ xslice15 vdd 0 o15p o15n clk_buf q15 qb15 low low low low high vbt1 vbc gibfold_
 xmsbhi vdd 0 hip hin clk_buf msb_hi gibfold_msb_comparator
 xmsblo vdd 0 lop lon clk_buf msb_lo gibfold_msb_comparator
 
-* Trim code of the measured slices
-vcode0 code0 0 0
-vcode1 code1 0 0
-vcode2 code2 0 0
-vcode3 code3 0 0
-vcode4 code4 0 0
+* Trim code of the measured slices, 0 to 31 in steps of 100 ns, which the VBT line
+* needs to settle after each change
+vcode0 code0_level 0 PWL(0 0 4.5e-07 0 4.501e-07 0 5.5e-07 0 5.501e-07 1 6.5e-07 1 6.501e-07 0 7.5e-07 0 7.501e-07 1 8.5e-07 1 8.501e-07 0 9.5e-07 0 9.501e-07 1 1.05e-06 1 1.0501e-06 0 1.15e-06 0 1.1501e-06 1 1.25e-06 1 1.2501e-06 0 1.35e-06 0 1.3501e-06 1 1.45e-06 1 1.4501e-06 0 1.55e-06 0 1.5501e-06 1 1.65e-06 1 1.6501e-06 0 1.75e-06 0 1.7501e-06 1 1.85e-06 1 1.8501e-06 0 1.95e-06 0 1.9501e-06 1 2.05e-06 1 2.0501e-06 0 2.15e-06 0 2.1501e-06 1 2.25e-06 1 2.2501e-06 0 2.35e-06 0 2.3501e-06 1 2.45e-06 1 2.4501e-06 0 2.55e-06 0 2.5501e-06 1 2.65e-06 1 2.6501e-06 0 2.75e-06 0 2.7501e-06 1 2.85e-06 1 2.8501e-06 0 2.95e-06 0 2.9501e-06 1 3.05e-06 1 3.0501e-06 0 3.15e-06 0 3.1501e-06 1 3.25e-06 1 3.2501e-06 0 3.35e-06 0 3.3501e-06 1 3.45e-06 1 3.4501e-06 0 3.55e-06 0 3.5501e-06 1)
+ecode0 code0 0 code0_level 0 {vdd}
+vcode1 code1_level 0 PWL(0 0 4.5e-07 0 4.501e-07 0 5.5e-07 0 5.501e-07 0 6.5e-07 0 6.501e-07 1 7.5e-07 1 7.501e-07 1 8.5e-07 1 8.501e-07 0 9.5e-07 0 9.501e-07 0 1.05e-06 0 1.0501e-06 1 1.15e-06 1 1.1501e-06 1 1.25e-06 1 1.2501e-06 0 1.35e-06 0 1.3501e-06 0 1.45e-06 0 1.4501e-06 1 1.55e-06 1 1.5501e-06 1 1.65e-06 1 1.6501e-06 0 1.75e-06 0 1.7501e-06 0 1.85e-06 0 1.8501e-06 1 1.95e-06 1 1.9501e-06 1 2.05e-06 1 2.0501e-06 0 2.15e-06 0 2.1501e-06 0 2.25e-06 0 2.2501e-06 1 2.35e-06 1 2.3501e-06 1 2.45e-06 1 2.4501e-06 0 2.55e-06 0 2.5501e-06 0 2.65e-06 0 2.6501e-06 1 2.75e-06 1 2.7501e-06 1 2.85e-06 1 2.8501e-06 0 2.95e-06 0 2.9501e-06 0 3.05e-06 0 3.0501e-06 1 3.15e-06 1 3.1501e-06 1 3.25e-06 1 3.2501e-06 0 3.35e-06 0 3.3501e-06 0 3.45e-06 0 3.4501e-06 1 3.55e-06 1 3.5501e-06 1)
+ecode1 code1 0 code1_level 0 {vdd}
+vcode2 code2_level 0 PWL(0 0 4.5e-07 0 4.501e-07 0 5.5e-07 0 5.501e-07 0 6.5e-07 0 6.501e-07 0 7.5e-07 0 7.501e-07 0 8.5e-07 0 8.501e-07 1 9.5e-07 1 9.501e-07 1 1.05e-06 1 1.0501e-06 1 1.15e-06 1 1.1501e-06 1 1.25e-06 1 1.2501e-06 0 1.35e-06 0 1.3501e-06 0 1.45e-06 0 1.4501e-06 0 1.55e-06 0 1.5501e-06 0 1.65e-06 0 1.6501e-06 1 1.75e-06 1 1.7501e-06 1 1.85e-06 1 1.8501e-06 1 1.95e-06 1 1.9501e-06 1 2.05e-06 1 2.0501e-06 0 2.15e-06 0 2.1501e-06 0 2.25e-06 0 2.2501e-06 0 2.35e-06 0 2.3501e-06 0 2.45e-06 0 2.4501e-06 1 2.55e-06 1 2.5501e-06 1 2.65e-06 1 2.6501e-06 1 2.75e-06 1 2.7501e-06 1 2.85e-06 1 2.8501e-06 0 2.95e-06 0 2.9501e-06 0 3.05e-06 0 3.0501e-06 0 3.15e-06 0 3.1501e-06 0 3.25e-06 0 3.2501e-06 1 3.35e-06 1 3.3501e-06 1 3.45e-06 1 3.4501e-06 1 3.55e-06 1 3.5501e-06 1)
+ecode2 code2 0 code2_level 0 {vdd}
+vcode3 code3_level 0 PWL(0 0 4.5e-07 0 4.501e-07 0 5.5e-07 0 5.501e-07 0 6.5e-07 0 6.501e-07 0 7.5e-07 0 7.501e-07 0 8.5e-07 0 8.501e-07 0 9.5e-07 0 9.501e-07 0 1.05e-06 0 1.0501e-06 0 1.15e-06 0 1.1501e-06 0 1.25e-06 0 1.2501e-06 1 1.35e-06 1 1.3501e-06 1 1.45e-06 1 1.4501e-06 1 1.55e-06 1 1.5501e-06 1 1.65e-06 1 1.6501e-06 1 1.75e-06 1 1.7501e-06 1 1.85e-06 1 1.8501e-06 1 1.95e-06 1 1.9501e-06 1 2.05e-06 1 2.0501e-06 0 2.15e-06 0 2.1501e-06 0 2.25e-06 0 2.2501e-06 0 2.35e-06 0 2.3501e-06 0 2.45e-06 0 2.4501e-06 0 2.55e-06 0 2.5501e-06 0 2.65e-06 0 2.6501e-06 0 2.75e-06 0 2.7501e-06 0 2.85e-06 0 2.8501e-06 1 2.95e-06 1 2.9501e-06 1 3.05e-06 1 3.0501e-06 1 3.15e-06 1 3.1501e-06 1 3.25e-06 1 3.2501e-06 1 3.35e-06 1 3.3501e-06 1 3.45e-06 1 3.4501e-06 1 3.55e-06 1 3.5501e-06 1)
+ecode3 code3 0 code3_level 0 {vdd}
+vcode4 code4_level 0 PWL(0 0 4.5e-07 0 4.501e-07 0 5.5e-07 0 5.501e-07 0 6.5e-07 0 6.501e-07 0 7.5e-07 0 7.501e-07 0 8.5e-07 0 8.501e-07 0 9.5e-07 0 9.501e-07 0 1.05e-06 0 1.0501e-06 0 1.15e-06 0 1.1501e-06 0 1.25e-06 0 1.2501e-06 0 1.35e-06 0 1.3501e-06 0 1.45e-06 0 1.4501e-06 0 1.55e-06 0 1.5501e-06 0 1.65e-06 0 1.6501e-06 0 1.75e-06 0 1.7501e-06 0 1.85e-06 0 1.8501e-06 0 1.95e-06 0 1.9501e-06 0 2.05e-06 0 2.0501e-06 1 2.15e-06 1 2.1501e-06 1 2.25e-06 1 2.2501e-06 1 2.35e-06 1 2.3501e-06 1 2.45e-06 1 2.4501e-06 1 2.55e-06 1 2.5501e-06 1 2.65e-06 1 2.6501e-06 1 2.75e-06 1 2.7501e-06 1 2.85e-06 1 2.8501e-06 1 2.95e-06 1 2.9501e-06 1 3.05e-06 1 3.0501e-06 1 3.15e-06 1 3.1501e-06 1 3.25e-06 1 3.2501e-06 1 3.35e-06 1 3.3501e-06 1 3.45e-06 1 3.4501e-06 1 3.55e-06 1 3.5501e-06 1)
+ecode4 code4 0 code4_level 0 {vdd}
+* Gear integration: the trapezoidal rule rings from point to point on the ammeter currents
+.option method=gear
 
 .control
 set num_threads=1
@@ -94,34 +103,18 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* Headroom at the crossing of slice 0 (transition 34)
-alter vdiff dc = 31.25m
+* Headroom at the ramp's start, on the crossing of transition 26 (folder 2, pair 1)
 op
-let pair_margin = @m.xfront.xcore.xma0_2.msky130_fd_pr__nfet_01v8[vds] - @m.xfront.xcore.xma0_2.msky130_fd_pr__nfet_01v8[vdsat]
-let tail_margin = @m.xfront.xcore.xmt0_2.msky130_fd_pr__nfet_01v8[vds] - @m.xfront.xcore.xmt0_2.msky130_fd_pr__nfet_01v8[vdsat]
-let preamp_margin = @m.xfront.xpre8.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xfront.xpre8.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-let division_vds = v(s0p) - v(xfront.xcore.fp0)
-let tail_current = @m.xfront.xcore.xmt0_2.msky130_fd_pr__nfet_01v8[id]
+let pair_margin = @m.xfront.xcore.xma2_1.msky130_fd_pr__nfet_01v8[vds] - @m.xfront.xcore.xma2_1.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_margin = @m.xfront.xcore.xmt2_1.msky130_fd_pr__nfet_01v8[vds] - @m.xfront.xcore.xmt2_1.msky130_fd_pr__nfet_01v8[vdsat]
+let preamp_margin = @m.xfront.xpre6.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xfront.xpre6.xm5.msky130_fd_pr__nfet_01v8[vdsat]
+let division_vds = v(o8p) - v(xfront.xcore.fp2)
+let tail_current = @m.xfront.xcore.xmt2_1.msky130_fd_pr__nfet_01v8[id]
 print pair_margin tail_margin preamp_margin division_vds tail_current > headroom.txt
-let supply = v(vdd)
-set supply_volts = "$&supply"
 
-* Every code across the three crossings
-let n = 0
-while n < 32
-  let bit = $supply_volts * (floor(n / 1) - 2 * floor(n / 2))
-  alter vcode0 dc = $&bit
-  let bit = $supply_volts * (floor(n / 2) - 2 * floor(n / 4))
-  alter vcode1 dc = $&bit
-  let bit = $supply_volts * (floor(n / 4) - 2 * floor(n / 8))
-  alter vcode2 dc = $&bit
-  let bit = $supply_volts * (floor(n / 8) - 2 * floor(n / 16))
-  alter vcode3 dc = $&bit
-  let bit = $supply_volts * (floor(n / 16) - 2 * floor(n / 32))
-  alter vcode4 dc = $&bit
-  dc vdiff -93.75m 140.625m 3.90625m
-  wrdata trim_code{$&n}.txt i(vi0p) i(vi0n) i(vi2p) i(vi2n) i(vi13p) i(vi13n) i(vc0p) i(vc0n) i(vc2p) i(vc2n) i(vc13p) i(vc13n)
-  let n = n + 1
-end
+* Ramp, then the codes
+save vd vc0p#branch vc0n#branch vi0p#branch vi0n#branch vc2p#branch vc2n#branch vi2p#branch vi2n#branch vc13p#branch vc13n#branch vi13p#branch vi13n#branch
+tran 0.5n 3.65e-06 0 2n
+wrdata trim.txt v(vd) i(vc0p) i(vc0n) i(vi0p) i(vi0n) i(vc2p) i(vc2n) i(vi2p) i(vi2n) i(vc13p) i(vc13n) i(vi13p) i(vi13n)
 .endc
 .end

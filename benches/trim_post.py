@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# trim_post.py: trim span, step and fold range from the trim sweeps
+# trim_post.py: trim span, step and fold range from the trim run
 # ---------------------------------------------------------------------------
 
 import os
@@ -17,33 +17,42 @@ LSB = 15.625e-3
 CODES = 32
 SLICES = (0, 2, 13)
 TARGETS = {0: 2.0, 2: 4.0, 13: -1.0}
+SETTLE, RAMP, HOLD = 50e-9, 150e-9, 100e-9
+CODES_START = SETTLE + 2 * RAMP + HOLD
 WINDOW = 5.0
 
 
-def read_code(folder, code):
-    path = folder / f"trim_code{code}.txt"
+def read(folder):
+    """Time, input in LSB, and per slice the core's and the trim DAC's differential sink currents."""
+    path = folder / "trim.txt"
     data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != 1 + 4 * len(SLICES):
-        raise ValueError(f"{path}: expected {1 + 4 * len(SLICES)} columns, got {data.shape[1]}")
-    levels = data[:, 0] / LSB
-    trimmed = {k: data[:, 1 + 2 * n] - data[:, 2 + 2 * n] for n, k in enumerate(SLICES)}
-    core = {k: data[:, 1 + 2 * len(SLICES) + 2 * n] - data[:, 2 + 2 * len(SLICES) + 2 * n] for n, k in enumerate(SLICES)}
-    return levels, trimmed, core
+    if data.shape[1] != 2 + 4 * len(SLICES) or data.shape[0] < 100:
+        raise ValueError(f"{path}: expected time, vd and {4 * len(SLICES)} ammeter columns, got shape {data.shape}")
+    time, level = data[:, 0], data[:, 1] / LSB
+    core, trim = {}, {}
+    for n, k in enumerate(SLICES):
+        core_p, core_n, slice_p, slice_n = data[:, 2 + 4 * n:6 + 4 * n].T
+        core[k] = -(core_p - core_n)
+        trim[k] = (core_p - slice_p) - (core_n - slice_n)
+    return time, level, core, trim
 
 
-def crossing(levels, signal, target, where):
-    found = zero_crossings(levels, signal)
+def fold(time, level, current):
+    """The core's differential current against the input, the mean of the rising and falling ramps."""
+    grid = np.linspace(-5.5, 8.5, 561)
+    rising = (time > SETTLE) & (time < SETTLE + RAMP)
+    falling = (time > SETTLE + RAMP) & (time < SETTLE + 2 * RAMP)
+    up = np.interp(grid, level[rising], current[rising])
+    down = np.interp(grid, level[falling][::-1], current[falling][::-1])
+    return grid, (up + down) / 2
+
+
+def trip(grid, core, offset, target, where):
+    found = zero_crossings(grid, core + offset)
     found = found[np.abs(found - target) <= WINDOW]
     if found.size == 0:
         raise ValueError(f"{where}: no crossing within {WINDOW} LSB of {target} LSB")
     return float(found[np.argmin(np.abs(found - target))])
-
-
-def fold_range(levels, core, target):
-    """Square-law full-switching range sqrt(2) I / slope of the fold at its crossing, in LSB."""
-    slope = np.gradient(core, levels)[np.argmin(np.abs(levels - target))]
-    swing = (core.max() - core.min()) / 2
-    return float(np.sqrt(2) * swing / abs(slope))
 
 
 def headroom(folder):
@@ -59,26 +68,28 @@ def headroom(folder):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    trips = {k: [] for k in SLICES}
-    for code in range(CODES):
-        levels, trimmed, core = read_code(folder, code)
-        for k in SLICES:
-            trips[k].append(crossing(levels, trimmed[k], TARGETS[k], f"slice {k} at code {code}"))
-        if code == 0:
-            ranges = [fold_range(levels, core[k], TARGETS[k]) for k in (0,)]
+    time, level, core, trim = read(folder)
+    settled = CODES_START + (np.arange(CODES) + 0.9) * HOLD
 
     spans, steps = {}, {}
     for k in SLICES:
-        trip = np.array(trips[k])
-        centre = (trip[15] + trip[16]) / 2
-        spans[k] = min(abs(trip[0] - centre), abs(trip[-1] - centre))
-        steps[k] = float(np.max(np.abs(np.diff(trip))))
+        grid, current = fold(time, level, core[k])
+        offsets = np.interp(settled, time, trim[k])
+        trips = np.array([trip(grid, current, offset, TARGETS[k], f"slice {k} at code {n}") for n, offset in enumerate(offsets)])
+        centre = (trips[15] + trips[16]) / 2
+        spans[k] = min(abs(trips[0] - centre), abs(trips[-1] - centre))
+        steps[k] = float(np.max(np.abs(np.diff(trips))))
         print(f"span_slice{k}_lsb = {spans[k]:.4f}")
         print(f"step_max_slice{k}_lsb = {steps[k]:.4f}")
+        print(f"step_mean_slice{k}_lsb = {abs(trips[-1] - trips[0]) / (CODES - 1):.4f}")
+        if k == 0:
+            slope = np.gradient(current, grid)[np.argmin(np.abs(grid - TARGETS[k]))]
+            swing = (current.max() - current.min()) / 2
+            fold_range = float(np.sqrt(2) * swing / abs(slope))
 
     print(f"span_lsb = {min(spans.values()):.4f}")
     print(f"step_max_lsb = {max(steps.values()):.4f}")
-    print(f"fold_range_lsb = {ranges[0]:.4f}")
+    print(f"fold_range_lsb = {fold_range:.4f}")
     margins = headroom(folder)
     print(f"saturation_margin_min_v = {min(margins['pair_margin'], margins['tail_margin'], margins['preamp_margin']):.4f}")
     print(f"division_vds_v = {margins['division_vds']:.4f}")

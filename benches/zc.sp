@@ -1,6 +1,6 @@
 zc: zero crossings of the sixteen folded currents, CLK low
 * ---------------------------------------------------------------------------
-* zc.sp: DC sweep of the front end into its comparator slices
+* zc.sp: slow ramp of the front end into its comparator slices
 * ---------------------------------------------------------------------------
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -26,7 +26,8 @@ rrefp refp_source vrefp 10
 rrefn refn_source vrefn 10
 
 * Balanced input generator, 50 ohm each side
-vdiff vd 0 0
+* Up and down at 0.1 LSB/ns: the mean of the two crossings cancels the front end's delay
+vdiff vd 0 PWL(0 -0.5625 5e-08 -0.5625 7.7e-07 0.5625 1.49e-06 -0.5625)
 einp inp_source 0 vol='vcm + v(vd) / 2'
 einn inn_source 0 vol='vcm - v(vd) / 2'
 rinp inp_source inp 50
@@ -96,20 +97,25 @@ xslice15 vdd 0 s15p s15n clk_buf q15 qb15 low low low low high vbt1 vbc gibfold_
 xmsbhi vdd 0 hip hin clk_buf msb_hi gibfold_msb_comparator
 xmsblo vdd 0 lop lon clk_buf msb_lo gibfold_msb_comparator
 
+* Gear integration: the trapezoidal rule rings from point to point on the ammeter currents
+.option method=gear
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* Sweep, this sample
-dc vdiff -0.5625 0.5625 1.953125m
-wrdata zc_sample.txt i(va0p) i(va0n) i(va1p) i(va1n) i(va2p) i(va2n) i(va3p) i(va3n) i(va4p) i(va4n) i(va5p) i(va5n) i(va6p) i(va6n) i(va7p) i(va7n) i(va8p) i(va8n) i(va9p) i(va9n) i(va10p) i(va10n) i(va11p) i(va11n) i(va12p) i(va12n) i(va13p) i(va13n) i(va14p) i(va14n) i(va15p) i(va15n)
+* Ramp, this sample
+save vd va0p#branch va0n#branch va1p#branch va1n#branch va2p#branch va2n#branch va3p#branch va3n#branch va4p#branch va4n#branch va5p#branch va5n#branch va6p#branch va6n#branch va7p#branch va7n#branch va8p#branch va8n#branch va9p#branch va9n#branch va10p#branch va10n#branch va11p#branch va11n#branch va12p#branch va12n#branch va13p#branch va13n#branch va14p#branch va14n#branch va15p#branch va15n#branch
+tran 0.5n 1.49u 0 2n
+wrdata zc_sample.txt v(vd) i(va0p) i(va0n) i(va1p) i(va1n) i(va2p) i(va2n) i(va3p) i(va3n) i(va4p) i(va4n) i(va5p) i(va5n) i(va6p) i(va6n) i(va7p) i(va7n) i(va8p) i(va8n) i(va9p) i(va9n) i(va10p) i(va10n) i(va11p) i(va11n) i(va12p) i(va12n) i(va13p) i(va13n) i(va14p) i(va14n) i(va15p) i(va15n)
 
-* Sweep, mismatch switched off
+* Ramp, mismatch switched off
 alterparam mc_mm_switch=0
 reset
-dc vdiff -0.5625 0.5625 1.953125m
-wrdata zc_nominal.txt i(va0p) i(va0n) i(va1p) i(va1n) i(va2p) i(va2n) i(va3p) i(va3n) i(va4p) i(va4n) i(va5p) i(va5n) i(va6p) i(va6n) i(va7p) i(va7n) i(va8p) i(va8n) i(va9p) i(va9n) i(va10p) i(va10n) i(va11p) i(va11n) i(va12p) i(va12n) i(va13p) i(va13n) i(va14p) i(va14n) i(va15p) i(va15n)
+save vd va0p#branch va0n#branch va1p#branch va1n#branch va2p#branch va2n#branch va3p#branch va3n#branch va4p#branch va4n#branch va5p#branch va5n#branch va6p#branch va6n#branch va7p#branch va7n#branch va8p#branch va8n#branch va9p#branch va9n#branch va10p#branch va10n#branch va11p#branch va11n#branch va12p#branch va12n#branch va13p#branch va13n#branch va14p#branch va14n#branch va15p#branch va15n#branch
+tran 0.5n 1.49u 0 2n
+wrdata zc_nominal.txt v(vd) i(va0p) i(va0n) i(va1p) i(va1n) i(va2p) i(va2n) i(va3p) i(va3n) i(va4p) i(va4n) i(va5p) i(va5n) i(va6p) i(va6n) i(va7p) i(va7n) i(va8p) i(va8n) i(va9p) i(va9n) i(va10p) i(va10n) i(va11p) i(va11n) i(va12p) i(va12n) i(va13p) i(va13n) i(va14p) i(va14n) i(va15p) i(va15n)
 .endc
 .end

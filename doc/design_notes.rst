@@ -41,3 +41,100 @@ commands inside the stopped transient.
 A second analysis in the same ngspice process leaves the encoder with no
 inputs. The adc bench therefore runs one transient, stopped after the trim
 ramp and resumed for the sine after the trim codes are set.
+
+1.5 DC sweeps restart every point under the sign-off settings
+-------------------------------------------------------------
+
+With ngspice in HSPICE compatibility (ngbehavior=hsa, as the sign-off tool
+runs it), every point of a DC sweep of the front end needed dynamic gmin
+stepping. The bias core alone showed it, with a source sweep that does not
+reach it: 11 gmin steppings in 11 points, 4,136 iterations against 501 in
+the default mode. Node sets on the bias (in gibfold_frontend) and on the
+comparators reduced but did not remove it. The zc and trim benches
+therefore use slow transient ramps with CLK held low. The zc ramp runs up
+and down at 0.1 LSB/ns and averages the two crossings, which cancels the
+front end's delay. The trim bench takes the fold from the same kind of ramp
+and the trim DAC's current at each code from a code staircase at a fixed
+input, and solves for each code's crossing. The nominal zc run at tt took
+about 4 minutes with both ramps.
+
+1.6 A wide DAC bit took another model bin
+-----------------------------------------
+
+The 16-unit trim bit was first drawn as one device of 16 fingers (W = 8 um,
+nf = 16). The kit's model picks its width bin from the whole W, so that bit
+did not carry sixteen units. In the first whole-converter run at tt the trim
+search found every comparator 0.8 LSB off in the same sense, set codes of
+11 and 12, and the sine then showed errors of about 2 LSB that alternated
+with the fold. Each bit is now one unit-sized device with mult = 2^b, which
+keeps the unit's bin. The kit scales a device's mismatch by
+1/sqrt(W L mult), so a bit's current error is drawn as that of 2^b units
+together, which is all the DAC's linearity depends on. The next run at tt
+measured untrimmed errors of at most 0.40 LSB and set codes of 15 and 16.
+
+1.7 An unknown clock level clocked the encoder twice
+----------------------------------------------------
+
+The first whole-converter run at tt gave 9.1 dB. The encoder's codes
+repeated and skipped samples, while the comparator bits decoded in Python
+gave 24.1 dB. The adc_bridge had a band between its two thresholds where
+its output is unknown, and Verilog counts both 1 to X and X to 0 as falling
+edges, so a clock edge that fell on a time point inside the band clocked
+the encoder twice. The bridge now has one threshold at half the supply.
+
+1.8 The sine source holds its phase before the delay
+----------------------------------------------------
+
+ngspice's SIN source gives VA sin(phase) before its delay, so a 10 degree
+phase shifted the trim ramp by 5 LSB. The phase is zero, and the sine
+starts 1.3 ns off the clock grid instead, so that no sample falls on
+mid-scale.
+
+1.9 The trapezoidal rule rang on the ammeter currents
+------------------------------------------------------
+
+With the default trapezoidal integration, the currents through the benches'
+0 V ammeters alternated by about 2 uA from one time point to the next
+(-9.45 and -11.55 uA around a true -10.5 uA on slice 0's trim current), and
+the trim DAC looked non-monotonic in bit weight. The zc and trim decks now
+use Gear integration, and the same DAC steps by 1.40 uA at every code.
+
+2. Limits and their attempts
+============================
+
+2.1 Trim step
+-------------
+
+The trim step row allows 0.3 LSB at the largest step and the span row needs
+3 LSB on the smaller side. Because the fold flattens away from its crossing,
+the crossing moves further per code near the ends of the trim range than at
+its centre. Each attempt below is a trim bench run at tt at -40, 27 and
+85 C, slices 0, 2 and 13.
+
+Attempt 1. Unit current 0.70 uA at i = 0 (step of 1.40 uA at every code),
+fold range 5.43 LSB. Span 3.82 LSB, largest step 0.489 LSB at 85 C, centre
+step 0.21 LSB. The step grows from 0.21 LSB at the centre to 0.43 LSB at the
+last code, because the crossing there sits 4 LSB from the fold's centre.
+A scan of the measured fold against scaled copies of the measured DAC
+currents gave, for a scale of 0.85, a span of 3.05 to 3.25 LSB and a largest
+step of 0.29 to 0.31 LSB, so no unit current meets both rows at every
+temperature with a fold of 5.4 LSB.
+
+Attempt 2. The three trim lines scaled by 0.85 (unit 0.60 uA at i = 0),
+fold range 5.43 LSB. Span 3.09 to 3.28 LSB, largest step 0.292 LSB at
+-40 C, 0.294 LSB at 27 C and 0.315 LSB at 85 C (slice 13). The hot corner
+missed because the servo lets the fold narrow to 5.36 LSB there.
+
+Attempt 3. The servo's target ratio lowered from 3.078 to 2.82 (MP18 from
+W = 49.248 to 45.17 um), which widens the fold to 5.90 LSB at 27 C, and the
+trim lines scaled by a further 0.92 to keep the centre step. Span 3.06 to
+3.25 LSB and largest step 0.264 to 0.280 LSB at tt from -40 to 85 C, both
+met. The wider fold draws a folder tail of 122 uA at 27 C (157 uA at
+-40 C), and the folder pair's saturation margin at -40 C became -9 mV,
+which the corner work must recover. The zc bench's nominal crossing error
+fell from 0.168 to 0.153 LSB.
+
+After attempt 3 the trim bench met both rows at ff_hot (span 3.18 LSB,
+largest step 0.295 LSB at 85 C) and at ss_cold for 27 and 85 C. At ss_cold
+and -40 C slice 13 found no crossing at code 31, so both trim rows stay
+open for the corner work.

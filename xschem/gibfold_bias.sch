@@ -258,12 +258,12 @@ C {lab_pin.sym} 2020 1830 0 0 {name=l172 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 1980 1800 0 0 {name=l173 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 2020 1770 0 0 {name=l174 sig_type=std_logic lab=A1P}
 C {lab_pin.sym} 2020 1800 0 0 {name=l175 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 1500 0 0 {name=MP18 L=2 W=49.248 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 1500 0 0 {name=MP18 L=2 W=45.17 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2520 1530 0 0 {name=l176 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 2480 1500 0 0 {name=l177 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 2520 1470 0 0 {name=l178 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2520 1500 0 0 {name=l179 sig_type=std_logic lab=VDD}
-T {off-side copy times the target ratio 3.078} 2560 1480 0 0 0.2 0.2 {}
+T {off-side copy times the target ratio 2.82, a 5.9 LSB fold} 2560 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 1800 0 0 {name=MP19 L=0.5 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2520 1830 0 0 {name=l180 sig_type=std_logic lab=X}
 C {lab_pin.sym} 2480 1800 0 0 {name=l181 sig_type=std_logic lab=VCP}
@@ -332,19 +332,19 @@ C {lab_pin.sym} 20 3030 0 0 {name=l223 sig_type=std_logic lab=PT}
 C {lab_pin.sym} -20 3000 0 0 {name=l224 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 20 2970 0 0 {name=l225 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 3000 0 0 {name=l226 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 500 3000 0 0 {name=MP23 L=2 W=14.24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 3000 0 0 {name=MP23 L=2 W=11.136 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 3030 0 0 {name=l227 sig_type=std_logic lab=VBT0}
 C {lab_pin.sym} 480 3000 0 0 {name=l228 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 520 2970 0 0 {name=l229 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 3000 0 0 {name=l230 sig_type=std_logic lab=VDD}
-T {widths set 1 : 0.93 : 0.89} 560 2980 0 0 0.2 0.2 {}
+T {widths set 1 : 0.93 : 0.89, scaled to a 0.18 LSB centre step} 560 2980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 3300 0 0 {name=MN29[15:0] L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 3270 0 0 {name=l231 sig_type=std_logic lab=VBT0}
 C {lab_pin.sym} 480 3300 0 0 {name=l232 sig_type=std_logic lab=VBT0}
 C {lab_pin.sym} 520 3330 0 0 {name=l233 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 3300 0 0 {name=l234 sig_type=std_logic lab=VSS}
-T {16 trim units, 0.7 uA each at tt} 560 3280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 3000 0 0 {name=MP24 L=2 W=13.18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {16 trim units, 0.6 uA each at tt} 560 3280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 3000 0 0 {name=MP24 L=2 W=10.307 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 3030 0 0 {name=l235 sig_type=std_logic lab=VBT1}
 C {lab_pin.sym} 1480 3000 0 0 {name=l236 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 1520 2970 0 0 {name=l237 sig_type=std_logic lab=VDD}
@@ -354,7 +354,7 @@ C {lab_pin.sym} 1520 3270 0 0 {name=l239 sig_type=std_logic lab=VBT1}
 C {lab_pin.sym} 1480 3300 0 0 {name=l240 sig_type=std_logic lab=VBT1}
 C {lab_pin.sym} 1520 3330 0 0 {name=l241 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 3300 0 0 {name=l242 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 3000 0 0 {name=MP25 L=2 W=12.58 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 3000 0 0 {name=MP25 L=2 W=9.838 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 3030 0 0 {name=l243 sig_type=std_logic lab=VBT2}
 C {lab_pin.sym} 2480 3000 0 0 {name=l244 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 2520 2970 0 0 {name=l245 sig_type=std_logic lab=VDD}

@@ -44,12 +44,12 @@ C {lab_pin.sym} 380 900 0 0 {name=l28 sig_type=std_logic lab=CODE0}
 C {lab_pin.sym} 420 930 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 900 0 0 {name=l30 sig_type=std_logic lab=VSS}
 T {static inverter for the other side} 460 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MU1 L=4 W=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MU1 L=4 W=0.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l31 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 780 600 0 0 {name=l32 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 820 630 0 0 {name=l33 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 600 0 0 {name=l34 sig_type=std_logic lab=VSS}
-T {2 unit fingers in one device: mismatch drawn for the whole area, like 2 units} 860 580 0 0 0.2 0.2 {}
+T {2 units as mult = 2: the unit's model bin, mismatch scaled as 2 units together} 860 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MS2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l35 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 780 300 0 0 {name=l36 sig_type=std_logic lab=CODE1}
@@ -70,12 +70,12 @@ C {lab_pin.sym} 1220 870 0 0 {name=l47 sig_type=std_logic lab=CODE1B}
 C {lab_pin.sym} 1180 900 0 0 {name=l48 sig_type=std_logic lab=CODE1}
 C {lab_pin.sym} 1220 930 0 0 {name=l49 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 900 0 0 {name=l50 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MU2 L=4 W=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MU2 L=4 W=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 0 {name=l51 sig_type=std_logic lab=B2}
 C {lab_pin.sym} 1580 600 0 0 {name=l52 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 1620 630 0 0 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 600 0 0 {name=l54 sig_type=std_logic lab=VSS}
-T {4 unit fingers in one device: mismatch drawn for the whole area, like 4 units} 1660 580 0 0 0.2 0.2 {}
+T {4 units as mult = 4: the unit's model bin, mismatch scaled as 4 units together} 1660 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MS4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=l55 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1580 300 0 0 {name=l56 sig_type=std_logic lab=CODE2}
@@ -96,12 +96,12 @@ C {lab_pin.sym} 2020 870 0 0 {name=l67 sig_type=std_logic lab=CODE2B}
 C {lab_pin.sym} 1980 900 0 0 {name=l68 sig_type=std_logic lab=CODE2}
 C {lab_pin.sym} 2020 930 0 0 {name=l69 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 900 0 0 {name=l70 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=MU3 L=4 W=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=MU3 L=4 W=0.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 570 0 0 {name=l71 sig_type=std_logic lab=B3}
 C {lab_pin.sym} 2380 600 0 0 {name=l72 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 2420 630 0 0 {name=l73 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 600 0 0 {name=l74 sig_type=std_logic lab=VSS}
-T {8 unit fingers in one device: mismatch drawn for the whole area, like 8 units} 2460 580 0 0 0.2 0.2 {}
+T {8 units as mult = 8: the unit's model bin, mismatch scaled as 8 units together} 2460 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MS6 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 0 {name=l75 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 2380 300 0 0 {name=l76 sig_type=std_logic lab=CODE3}
@@ -123,12 +123,12 @@ C {lab_pin.sym} 2820 870 0 0 {name=l87 sig_type=std_logic lab=CODE3B}
 C {lab_pin.sym} 2780 900 0 0 {name=l88 sig_type=std_logic lab=CODE3}
 C {lab_pin.sym} 2820 930 0 0 {name=l89 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 900 0 0 {name=l90 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 600 0 0 {name=MU4 L=4 W=8 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 600 0 0 {name=MU4 L=4 W=0.5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 570 0 0 {name=l91 sig_type=std_logic lab=B4}
 C {lab_pin.sym} 3180 600 0 0 {name=l92 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 3220 630 0 0 {name=l93 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3220 600 0 0 {name=l94 sig_type=std_logic lab=VSS}
-T {16 unit fingers in one device: mismatch drawn for the whole area, like 16 units} 3260 580 0 0 0.2 0.2 {}
+T {16 units as mult = 16: the unit's model bin, mismatch scaled as 16 units together} 3260 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 300 0 0 {name=MS8 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 270 0 0 {name=l95 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 3180 300 0 0 {name=l96 sig_type=std_logic lab=CODE4}

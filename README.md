@@ -1,0 +1,69 @@
+# gibfold
+
+gibfold is a 6-bit, 100 MS/s folding and current-mode interpolating ADC for the
+baseband of a low-IF receiver, on SKY130 with 1.8 V devices, at transistor level.
+It converts a 1.0 V differential full scale (1 LSB is 15.625 mV) around a 1.2 V
+common mode. Clock, reference voltages and input come from outside.
+
+Four folders of four alternately connected NMOS pairs fold the input by four.
+Their output currents are split by identical common-source division units and
+summed, so sixteen folded currents 1 LSB apart come out of one stage. Sixteen
+current comparators with a 5-bit trim DAC each give a cyclic code, two latched
+comparators give the MSB, and a SystemVerilog encoder turns both into the code.
+
+## Block diagram
+
+```
+INP,INN ─┬─> 20 preamps ──> core: 4 folders ──> 128 division units ──> 16 folded currents ──> 16 current comparators ─┐
+         │        ^                     ^                                      ^ 16 trim DACs (TRIM pins)              │ C[15:0]
+VREFP,N ─┼─> ladder, 68 segments      bias: constant-gm core, range servo                                           v
+         └─> 2 replica paths (preamp, pair, division node) ──> 2 MSB comparators ──> MSB_HI, MSB_LO ──> encoder ──> CODE[5:0]
+CLK ──> clock driver ──> 18 comparators, encoder
+```
+
+## Results
+
+The table gives each figure with the run that made it. Every figure so far
+comes from the schematic (xschem netlists with estimated wire loads); nothing
+is drawn or extracted yet, and the model does not exist yet.
+
+RESULTS_TABLE
+
+Rows still open, with their reasons, are listed in `signoff/pending`.
+
+## Commands
+
+`make sim` runs the whole converter at the typical corner (trim search, then a
+64-sample sine through the transistors and the encoder in d_cosim) and prints
+the trim codes, the SNDR, the power and the sampled codes.
+
+The test command, which CI calls, is:
+
+```
+bash .ci/run
+```
+
+It builds the xschem netlists and the encoder, runs the Python tests, and runs
+`signoff run` on every configuration in `signoff/`.
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on the project's
+machines (`signoff help`). Only a last line of `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`. It also needs xschem, ngspice 45 with its XSPICE code
+models, Icarus Verilog, GNU make, Python 3 with NumPy and pytest, and the
+SKY130 PDK under `$PDK_ROOT`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| xschem/ | leaf schematics, xschemrc, drawing scripts of the generated sheets |
+| spice/ | front end, slice and converter levels above the leaves |
+| benches/ | ngspice decks, their post-processing, the converter bench |
+| gibfold/ | measurement package: crossings, cyclic decoding, trim fit, SNDR |
+| rtl/, tb/ | encoder, its d_cosim wrapper and its Icarus testbench |
+| signoff/ | limits, configuration and the pending list |
+| tests/ | pytest tests, cases and planted faults |
+| doc/ | design review record and design notes |
