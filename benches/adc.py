@@ -185,7 +185,8 @@ def trim_search(folder, vdd):
     (folder / "trim.txt").write_text(
         "trim codes: " + " ".join(map(str, codes)) + "\n"
         f"threshold_error_untrimmed_lsb = {max(untrimmed):.4f}\n"
-        f"threshold_error_trimmed_predicted_lsb = {max(residual):.4f}\n")
+        f"threshold_error_trimmed_predicted_lsb = {max(residual):.4f}\n"
+        f"trim_crossings_found = {len(trips)}\n")
 
 
 # ---------------------------------------------------------------------------
@@ -270,8 +271,12 @@ def main():
 
     header, netlist = prepare(folder)
     (folder / "adc.sp").write_text(deck(folder, header, netlist, vdd))
+    # ngspice's own start-up file, in its default mode: the HSPICE compatibility that the
+    # sign-off tool sets for its decks made each iteration of this circuit about 60 % slower.
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder)}
     with open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
     text = (folder / "ngspice.log").read_text(errors="replace")
     if done.returncode != 0 or "Error" in text or not (folder / "trim.cmd").exists() or not (folder / "skew.txt").exists():
         sys.exit(f"adc: the simulation failed; see {folder / 'ngspice.log'}")

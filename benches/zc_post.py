@@ -26,7 +26,7 @@ def ramp_errors(path):
     signals = data[:, 2::2] - data[:, 3::2]
 
     rising = (time > SETTLE) & (time < SETTLE + RAMP)
-    falling = time > SETTLE + RAMP
+    falling = (time > SETTLE + RAMP) & (time < SETTLE + 2 * RAMP)
     up = crossing_errors(level[rising], signals[rising])
     down = crossing_errors(level[falling][::-1], signals[falling][::-1])
     return (up + down) / 2

@@ -138,3 +138,32 @@ After attempt 3 the trim bench met both rows at ff_hot (span 3.18 LSB,
 largest step 0.295 LSB at 85 C) and at ss_cold for 27 and 85 C. At ss_cold
 and -40 C slice 13 found no crossing at code 31, so both trim rows stay
 open for the corner work.
+
+3. Run lengths
+==============
+
+One clock cycle of the whole converter (gibfold_analog with the encoder in
+d_cosim, about 1,000 transistors) was timed before the run lengths were
+fixed. At ss_cold (ss, 1.71 V, -40 C, high resistors and capacitors) a
+65 ns transient took 79 s of analysis, 861 time points and 3,584
+iterations, so about 12 s a cycle, with five other simulations sharing the
+eight cores. At tt a 60 ns transient took 34 s (756 time points), about
+5.6 s a cycle, of which the encoder's bridges and d_cosim added about half
+against the same circuit without them (22.5 s, 397 time points). Netlist
+expansion took 100 s in ngspice's default mode and 3.4 s in the HSPICE
+compatibility that the sign-off tool sets.
+
+From these figures the trim search ramps -35 to +35 LSB at 0.4 LSB a
+cycle (175 cycles), so that every comparator sees all of its crossings, and
+the sine takes 64 samples after 6 cycles of latency and settling, about
+260 cycles in one transient. The zc and trim benches use slow ramps with
+the clock held low, at about 0.1 LSB/ns.
+
+Under the sign-off settings the first converter runs at tt with mismatch
+took about 35 minutes to reach the end of the trim ramp, about 11.7 s a
+cycle. The same 60 ns profile run took 78 s of analysis in HSPICE
+compatibility and 48 s in ngspice's default mode (3,301 against 2,957
+iterations, 13 against 10 ms a matrix load), while expansion took 4 s
+against 74 s. The adc bench therefore runs its ngspice with its own
+start-up file in the default mode. Gear integration was slower here
+(92 s, 1,042 time points).

@@ -23,11 +23,28 @@ CLK ──> clock driver ──> 18 comparators, encoder
 
 ## Results
 
-The table gives each figure with the run that made it. Every figure so far
-comes from the schematic (xschem netlists with estimated wire loads); nothing
-is drawn or extracted yet, and the model does not exist yet.
+The figures below come from `signoff sim signoff/gibfold.toml BENCH --corner
+CORNER` runs of this revision, on the schematic (xschem netlists with
+estimated wire loads); nothing is drawn or extracted yet, and the model does
+not exist yet. Mismatch samples use the kit's statistical models with the
+tool's fixed seeds.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corner | Run |
+|---|---|---|---|---|
+| function_typical (SNDR, 10.9375 MHz, -1 dBFS, 64 samples) | >= 29 dB | 36.05 and 36.44 dB | tt, samples 1 and 2 | adc --corner tt |
+| sndr_typical_stretch | >= 33 dB (stretch) | 36.05 dB | tt, 2 samples | adc --corner tt |
+| power | <= 24 mW | 18.13 and 20.44 mW | tt, samples 1 and 2 | adc --corner tt |
+| coarse-to-fine skew (printed) | < 0.5 ns | 0.01 ns | tt | adc --corner tt |
+| zero_crossing, no mismatch (printed) | | 0.153 LSB | tt | zc --corner tt --samples 0 |
+| trim_span | >= 3 LSB | 3.06 to 3.25 LSB | tt, -40 to 85 C | trim --corner tt |
+| trim_step | <= 0.3 LSB | 0.264 to 0.280 LSB | tt, -40 to 85 C | trim --corner tt |
+| trim_span, trim_step | | 3.18 LSB, 0.295 LSB | ff_hot, -40 to 85 C | trim --corner ff_hot |
+| stability (phase margin) | >= 60 deg | 76.2 to 77.6 deg | tt, ss_cold, ff_hot | stability |
+| startup (settling) | <= 1000 ns | 306 to 473 ns | ss_cold and ff_hot, -40 and 85 C, 10 ns and 10 us ramps | startup |
+
+The trim rows fail at ss_cold and -40 C, and the SNDR row is not yet shown
+at ss_cold and ff_hot. The zero-crossing row with its eight mismatch
+samples, and every other row, is judged by `signoff run` in CI.
 
 Rows still open, with their reasons, are listed in `signoff/pending`.
 
