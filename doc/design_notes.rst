@@ -167,3 +167,10 @@ iterations, 13 against 10 ms a matrix load), while expansion took 4 s
 against 74 s. The adc bench therefore runs its ngspice with its own
 start-up file in the default mode. Gear integration was slower here
 (92 s, 1,042 time points).
+
+The first whole CI run in a clean clone took 72 minutes on the eight
+cores. The spec check took 4,117 s, and within it each of the six adc runs
+took 55 to 62 minutes (ss_cold the longest), with all six and the other
+benches running at once. The planted fault re-ran the zc row in 187 s. This
+is above the 30 to 45 minutes that CI aims at, and the adc bench is where
+time must be saved next: the encoder's bridges double its time points.

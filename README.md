@@ -23,28 +23,28 @@ CLK ──> clock driver ──> 18 comparators, encoder
 
 ## Results
 
-The figures below come from `signoff sim signoff/gibfold.toml BENCH --corner
-CORNER` runs of this revision, on the schematic (xschem netlists with
-estimated wire loads); nothing is drawn or extracted yet, and the model does
-not exist yet. Mismatch samples use the kit's statistical models with the
-tool's fixed seeds.
+The figures below come from one `.ci/run` of commit 5b2f3d7 in a clean
+clone (`signoff run signoff/gibfold.toml`), on the schematic: xschem
+netlists with estimated wire loads. Nothing is drawn or extracted yet, and
+the model does not exist yet. Mismatch samples use the kit's statistical
+models with the tool's fixed seeds.
 
-| Row | Limit | Figure | Corner | Run |
+| Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
-| function_typical (SNDR, 10.9375 MHz, -1 dBFS, 64 samples) | >= 29 dB | 36.05 and 36.44 dB | tt, samples 1 and 2 | adc --corner tt |
-| sndr_typical_stretch | >= 33 dB (stretch) | 36.05 dB | tt, 2 samples | adc --corner tt |
-| power | <= 24 mW | 18.13 and 20.44 mW | tt, samples 1 and 2 | adc --corner tt |
-| coarse-to-fine skew (printed) | < 0.5 ns | 0.01 ns | tt | adc --corner tt |
-| zero_crossing, no mismatch (printed) | | 0.153 LSB | tt | zc --corner tt --samples 0 |
-| trim_span | >= 3 LSB | 3.06 to 3.25 LSB | tt, -40 to 85 C | trim --corner tt |
-| trim_step | <= 0.3 LSB | 0.264 to 0.280 LSB | tt, -40 to 85 C | trim --corner tt |
-| trim_span, trim_step | | 3.18 LSB, 0.295 LSB | ff_hot, -40 to 85 C | trim --corner ff_hot |
-| stability (phase margin) | >= 60 deg | 76.2 to 77.6 deg | tt, ss_cold, ff_hot | stability |
-| startup (settling) | <= 1000 ns | 306 to 473 ns | ss_cold and ff_hot, -40 and 85 C, 10 ns and 10 us ramps | startup |
+| zero_crossing | <= 0.6 LSB | 0.360 LSB, worst of 8 samples | tt | schematic |
+| trim_span | >= 3 LSB | 3.06 to 3.40 LSB | tt, ff_hot, ss_cold at 27 and 85 C | schematic |
+| trim_step | <= 0.3 LSB | 0.259 to 0.295 LSB | tt, ff_hot, ss_cold at 27 and 85 C | schematic |
+| function_typical | >= 29 dB | 35.86 and 36.36 dB | tt, 2 samples | schematic |
+| sndr | >= 29 dB | 33.08 to 36.36 dB | tt, ss_cold, ff_hot, 2 samples each | schematic |
+| power | <= 24 mW | 18.79 and 22.38 mW | tt, 2 samples | schematic |
+| sndr_typical_stretch | >= 33 dB (stretch) | 35.86 dB | tt, 2 samples | schematic |
+| stability | >= 60 deg | 76.2 to 77.6 deg | tt, ss_cold, ff_hot | schematic |
+| startup | <= 1000 ns | 306 to 473 ns | every corner, -40 and 85 C, 10 ns and 10 us ramps | schematic |
 
-The trim rows fail at ss_cold and -40 C, and the SNDR row is not yet shown
-at ss_cold and ff_hot. The zero-crossing row with its eight mismatch
-samples, and every other row, is judged by `signoff run` in CI.
+The same run printed a nominal (no mismatch) crossing error of 0.153 LSB,
+and a coarse-to-fine skew of 0.01 to 0.02 ns at tt and ff_hot but 0.66 to
+0.71 ns at ss_cold. The trim rows found no crossing for slice 13 at code 31
+at ss_cold and -40 C.
 
 Rows still open, with their reasons, are listed in `signoff/pending`.
 
