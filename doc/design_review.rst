@@ -114,7 +114,7 @@ given below.
      - A share of the folder tail current comes from the constant-gm core
        and cannot be removed by the servo. The start-up bench applies the
        references last and fails any final current outside its range.
-     - startup bench
+     - startup bench, row startup_late_references
    * - S2
      - The zero-crossing and SNDR rows are required on the extracted core
        but would be judged on the schematic core, so wiring resistance in
@@ -129,4 +129,4 @@ given below.
      - Serious
      - The trim search ramps over the whole range, -35 to +35 LSB, and
        fits all four crossings of each comparator in one ngspice process.
-     - adc bench
+     - adc bench, row trim_search_coverage
