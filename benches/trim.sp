@@ -79,8 +79,8 @@ xslice11 vdd 0 o11p o11n clk_buf q11 qb11 low low low low high vbt1 vbc gibfold_
 xslice12 vdd 0 o12p o12n clk_buf q12 qb12 low low low low high vbt0 vbc gibfold_slice
 xslice14 vdd 0 o14p o14n clk_buf q14 qb14 low low low low high vbt2 vbc gibfold_slice
 xslice15 vdd 0 o15p o15n clk_buf q15 qb15 low low low low high vbt1 vbc gibfold_slice
-xmsbhi vdd 0 hip hin clk_buf msb_hi gibfold_msb_comparator
-xmsblo vdd 0 lop lon clk_buf msb_lo gibfold_msb_comparator
+xmsbhi vdd 0 hip hin clk_buf msb_hi vbc gibfold_msb_comparator
+xmsblo vdd 0 lop lon clk_buf msb_lo vbc gibfold_msb_comparator
 
 * Trim code of the measured slices, 0 to 31 in steps of 100 ns, which the VBT line
 * needs to settle after each change

@@ -94,8 +94,8 @@ xslice12 vdd 0 s12p s12n clk_buf q12 qb12 low low low low high vbt0 vbc gibfold_
 xslice13 vdd 0 s13p s13n clk_buf q13 qb13 low low low low high vbt1 vbc gibfold_slice
 xslice14 vdd 0 s14p s14n clk_buf q14 qb14 low low low low high vbt2 vbc gibfold_slice
 xslice15 vdd 0 s15p s15n clk_buf q15 qb15 low low low low high vbt1 vbc gibfold_slice
-xmsbhi vdd 0 hip hin clk_buf msb_hi gibfold_msb_comparator
-xmsblo vdd 0 lop lon clk_buf msb_lo gibfold_msb_comparator
+xmsbhi vdd 0 hip hin clk_buf msb_hi vbc gibfold_msb_comparator
+xmsblo vdd 0 lop lon clk_buf msb_lo vbc gibfold_msb_comparator
 
 * Gear integration: the trapezoidal rule rings from point to point on the ammeter currents
 .option method=gear

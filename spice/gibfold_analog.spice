@@ -33,7 +33,55 @@ xslice13 VDD VSS S13P S13N CLK_BUF C13 CB13 TRIM65 TRIM66 TRIM67 TRIM68 TRIM69 V
 xslice14 VDD VSS S14P S14N CLK_BUF C14 CB14 TRIM70 TRIM71 TRIM72 TRIM73 TRIM74 VBT2 VBC gibfold_slice
 xslice15 VDD VSS S15P S15N CLK_BUF C15 CB15 TRIM75 TRIM76 TRIM77 TRIM78 TRIM79 VBT1 VBC gibfold_slice
 
-* Coarse comparators
-xmsbhi VDD VSS HIP HIN CLK_BUF MSB_HI gibfold_msb_comparator
-xmsblo VDD VSS LOP LON CLK_BUF MSB_LO gibfold_msb_comparator
+* Coarse comparators, each with a trim DAC held at mid code (16) so that its
+* input node carries the same current and load as a fine comparator's
+xmsbhi    VDD VSS HIP HIN CLK_BUF MSB_HI VBC gibfold_msb_comparator
+xmsblo    VDD VSS LOP LON CLK_BUF MSB_LO VBC gibfold_msb_comparator
+xdummyhi  VDD VSS VSS VSS VSS VSS VDD HIP HIN VBT0 gibfold_trimdac
+xdummylo  VDD VSS VSS VSS VSS VSS VDD LOP LON VBT0 gibfold_trimdac
+
+* ---------------------------------------------------------------------------
+* Wire load estimates
+* ---------------------------------------------------------------------------
+
+* Floorplan: one row of 18 comparator cells at a 35 um pitch (630 um), MSB_LO
+* at the left end, slices 0 to 15 in order, MSB_HI at the right end. The
+* clock driver and the encoder sit below the middle of the row, 80 um from
+* it, and the bias cell 200 um from its end. Wires are taken at 0.15 fF/um.
+* Each line is lumped on its net, because no wire resistance is modelled.
+
+* Clock, 80 um up from the driver, 630 um along the row, 80 um to the encoder
+cwclk     CLK_BUF  VSS  118.5f  $ 790 um
+
+* Bias lines from the bias cell along the whole row
+cwvbt0    VBT0     VSS  124.5f  $ 830 um
+cwvbt1    VBT1     VSS  124.5f  $ 830 um
+cwvbt2    VBT2     VSS  124.5f  $ 830 um
+cwvbc     VBC      VSS  124.5f  $ 830 um
+
+* Links from the dummy DACs to the coarse comparators, as in a slice
+cwhip     HIP      VSS  3f      $ 20 um
+cwhin     HIN      VSS  3f      $ 20 um
+cwlop     LOP      VSS  3f      $ 20 um
+cwlon     LON      VSS  3f      $ 20 um
+
+* Comparator outputs to the encoder
+cwmsblo   MSB_LO   VSS   57f    $ 380 um
+cwc0      C0       VSS   51f    $ 340 um
+cwc1      C1       VSS   46.5f  $ 310 um
+cwc2      C2       VSS   40.5f  $ 270 um
+cwc3      C3       VSS   36f    $ 240 um
+cwc4      C4       VSS   30f    $ 200 um
+cwc5      C5       VSS   25.5f  $ 170 um
+cwc6      C6       VSS   19.5f  $ 130 um
+cwc7      C7       VSS   15f    $ 100 um
+cwc8      C8       VSS   15f    $ 100 um
+cwc9      C9       VSS   19.5f  $ 130 um
+cwc10     C10      VSS   25.5f  $ 170 um
+cwc11     C11      VSS   30f    $ 200 um
+cwc12     C12      VSS   36f    $ 240 um
+cwc13     C13      VSS   40.5f  $ 270 um
+cwc14     C14      VSS   46.5f  $ 310 um
+cwc15     C15      VSS   51f    $ 340 um
+cwmsbhi   MSB_HI   VSS   57f    $ 380 um
 .ends gibfold_analog

@@ -6,15 +6,18 @@ gibfold_msb_comparator testbench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/xschem/gibfold_msb_comparator.spice
 .include ../../build/xschem/gibfold_comparator.spice
+.include ../../build/xschem/gibfold_trimdac.spice
 
 .param supply = 1.8
 .param icm    = 85u
-.param small  = 2u
+.param ilsb   = 6.7u
+.param small  = {0.1 * ilsb}
 .param large  = 30u
 .param span   = 16u
 .param rcore  = 1meg
 .param ccore  = 100f
 .param ibc    = 10u
+.param ibt    = 9.6u
 .temp 27
 
 .csparam half    = {supply / 2}
@@ -22,7 +25,7 @@ gibfold_msb_comparator testbench
 .csparam source  = {rcore}
 
 * ---------------------------------------------------------------------------
-* Supplies and the fine comparator's cascode bias
+* Supplies, cascode bias and trim unit bias
 * ---------------------------------------------------------------------------
 
 Vdd    vdd    0  {supply}
@@ -33,6 +36,13 @@ Xbc    vbc vbc vddref vddref  sky130_fd_pr__pfet_01v8_lvt L=2 W=1.5 nf=1 ad=0.43
 +      nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 mult=1 m=1
 Ibc    vbc    0  {ibc}
 Cbc    vbc    0  1p
+
+* Sixteen trim units at 0.6 uA, as one VBT line of gibfold_bias
+Xbt    vbt vbt 0 0  sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
++      nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=16
+Ibt    vddref vbt  {ibt}
+Cbt    vbt    0  1p
+Vlow   low    0  0
 
 * ---------------------------------------------------------------------------
 * Clock, 50 ohm and 100 ps edges
@@ -46,7 +56,11 @@ Rclk   clksrc clk 50
 * ---------------------------------------------------------------------------
 
 * The differential current steps at falling edges so that Q toggles on every
-* decision, and every 2 uA decision after a 30 uA one of opposite sign.
+* decision, and every 0.1 LSB decision after a 30 uA one of opposite sign.
+* One LSB at the comparator input is about 6.7 uA, because a trim step of two
+* 0.6 uA units moves the threshold by 0.18 LSB at the centre code. The DACs at
+* mid code sink one unit more from INP than from INN, so the 0.1 LSB steps
+* reach the latch as +1.27 and -0.07 uA.
 Vstep  step   0  pwl(0 {small}
 +                    15n {small}   15.1n {-small}  25n {-small}  25.1n {large}
 +                    35n {large}   35.1n {-large}  45n {-large}  45.1n {small}
@@ -77,12 +91,14 @@ Cfn    finn   0  {ccore}
 * Comparators and encoder loads
 * ---------------------------------------------------------------------------
 
-X1     vdd vss inp inn clk q  gibfold_msb_comparator
+X1     vdd vss inp inn clk q vbc  gibfold_msb_comparator
+Xdummy vdd vss low low low low vdd inp inn vbt  gibfold_trimdac
 Cq     q      0  20f
 
+* QB of the fine comparator is left open, as in the converter
 Xfine  vddref vss finp finn clk fq fqb vbc  gibfold_comparator
+Xftrim vddref vss low low low low vddref finp finn vbt  gibfold_trimdac
 Cfq    fq     0  20f
-Cfqb   fqb    0  20f
 
 .ic v(q)=0 v(fq)=0 v(fqb)={supply}
 
@@ -139,6 +155,7 @@ let k = 1
 let worst_small = 0
 let worst_large = 0
 let worst_skew = 0
+let wrong = 0
 while k < 10
   let tdl = k * 10n - 1n
   let dd = -1
@@ -148,6 +165,21 @@ while k < 10
   if dd <= 0 or df <= 0
     let failed = failed + 1
   end
+
+  * Positive steps sit at odd edges and must leave Q high
+  let tsample = k * 10n + 4n
+  let qk = -1
+  meas tran qk  find v(q)  at=$&tsample
+  let fqk = -1
+  meas tran fqk find v(fq) at=$&tsample
+  if qk < -0.5 or fqk < -0.5
+    let failed = failed + 1
+  end
+  let expect = k - 2 * floor(k / 2)
+  if (qk > half) <> (expect > 0.5) or (fqk > half) <> (expect > 0.5)
+    let wrong = wrong + 1
+  end
+
   if abs(dd - df) > abs(worst_skew)
     let worst_skew = dd - df
   end
@@ -180,6 +212,8 @@ echo "kickback_residual_ua  = $&v"
 let v = own * 1e6
 echo "supply_own_ua         = $&v"
 
+let v = wrong
+echo "decisions_wrong       = $&v"
 let v = failed
 echo "measures_failed       = $&v"
 .endc
