@@ -7,7 +7,7 @@ BUILD   := build
 LEAVES  := $(basename $(notdir $(wildcard xschem/gibfold_*.sch)))
 NETLIST := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists schematics rtl test encoder-cosim sim clean
+.PHONY: all netlists rtl test encoder-cosim sim clean
 
 all: netlists rtl
 
@@ -22,13 +22,6 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $< >$(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
-
-# ---------------------------------------------------------------------------
-# Generated sheets (core, front-end leaves), from their drawing scripts
-# ---------------------------------------------------------------------------
-
-schematics:
-	cd xschem/draw && for script in gibfold_*.py; do python3 $$script; done
 
 # ---------------------------------------------------------------------------
 # Encoder for d_cosim

@@ -16,7 +16,7 @@ trim: trim DAC span and step of slices 0, 2 and 13, CLK low
 .include ../spice/gibfold_frontend.spice
 .include ../spice/gibfold_slice.spice
 
-.param vdd=1.8 vcm=1.2 lsb=15.625m
+.param vdd=1.8 vcm=1.3 lsb=15.625m
 
 * Supplies and references
 vdd vdd 0 {vdd}
@@ -28,8 +28,9 @@ rrefn refn_source vrefn 10
 * Balanced input generator, 50 ohm each side
 * Up and down at 0.1 LSB/ns, then held while the codes step
 vdiff vd 0 PWL(0 -0.09375 5e-08 -0.09375 2e-07 0.140625 3.5e-07 -0.09375)
-einp inp_source 0 vol='vcm + v(vd) / 2'
-einn inn_source 0 vol='vcm - v(vd) / 2'
+vhold vdh vd 0
+einp inp_source 0 vol='vcm + v(vdh) / 2'
+einn inn_source 0 vol='vcm - v(vdh) / 2'
 rinp inp_source inp 50
 rinn inn_source inn 50
 
@@ -103,14 +104,56 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* Headroom at the ramp's start, on the crossing of transition 26 (folder 2, pair 1)
-op
-let pair_margin = @m.xfront.xcore.xma2_1.msky130_fd_pr__nfet_01v8[vds] - @m.xfront.xcore.xma2_1.msky130_fd_pr__nfet_01v8[vdsat]
-let tail_margin = @m.xfront.xcore.xmt2_1.msky130_fd_pr__nfet_01v8[vds] - @m.xfront.xcore.xmt2_1.msky130_fd_pr__nfet_01v8[vdsat]
-let preamp_margin = @m.xfront.xpre6.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xfront.xpre6.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-let division_vds = v(o8p) - v(xfront.xcore.fp2)
+* Saturation margins at both ends of full scale and at a fold peak of
+* folder 0 (transition 26). The ramp starts at -6 LSB, so the hold source
+* adds the rest. Bracketed device names cannot be read with @, so each
+* device is shown by name and the post script pairs the names with the values.
+foreach point -31 31 -6
+  alter vhold dc = ($point + 6) * 15.625m
+  op
+  echo "point $point" >> margins.txt
+  foreach f 0 1 2 3
+    foreach p 0 1 2 3 4
+      foreach d xma xmb xmt
+        echo "device core.{$d}{$f}_{$p}" >> margins.txt
+        show m.xfront.xcore.{$d}{$f}_{$p}.msky130_fd_pr__nfet_01v8 : id vds vdsat >> margins.txt
+      end
+    end
+    foreach s p n
+      foreach u 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+        echo "device core.xmd{$f}{$s}[{$u}]" >> margins.txt
+        show m.xfront.xcore.xmd{$f}{$s}[{$u}].msky130_fd_pr__nfet_01v8 : id vds vdsat >> margins.txt
+      end
+    end
+  end
+  foreach q pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 pre8 pre9 pre10 pre11 pre12 pre13 pre14 pre15 prehi prelo replica0 replica1 premsbhi premsblo
+    foreach d xm1 xm2 xm3 xm4 xm5 xm6
+      echo "device {$q}.{$d}" >> margins.txt
+      show m.xfront.x{$q}.{$d}.msky130_fd_pr__nfet_01v8 : id vds vdsat >> margins.txt
+    end
+  end
+  foreach c msbhi msblo
+    foreach d xma xmb xmt xms0 xms1 xms2 xms3
+      echo "device path{$c}.{$d}" >> margins.txt
+      show m.xfront.x{$c}.{$d}.msky130_fd_pr__nfet_01v8 : id vds vdsat >> margins.txt
+    end
+    foreach s p n
+      foreach u 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+        echo "device path{$c}.xmd{$s}[{$u}]" >> margins.txt
+        show m.xfront.x{$c}.xmd{$s}[{$u}].msky130_fd_pr__nfet_01v8 : id vds vdsat >> margins.txt
+      end
+    end
+  end
+  foreach c xcomp0 xcomp2 xcomp13 xslice1.xcomp xslice3.xcomp xslice4.xcomp xslice5.xcomp xslice6.xcomp xslice7.xcomp xslice8.xcomp xslice9.xcomp xslice10.xcomp xslice11.xcomp xslice12.xcomp xslice14.xcomp xslice15.xcomp xmsbhi xmsblo
+    foreach d xminp[0] xminp[1] xmoutp xmocasp xminn[0] xminn[1] xmoutn xmocasn
+      echo "device comparator.{$c}.{$d}" >> margins.txt
+      show m.{$c}.{$d}.msky130_fd_pr__pfet_01v8_lvt : id vds vdsat >> margins.txt
+    end
+  end
+end
 let tail_current = @m.xfront.xcore.xmt2_1.msky130_fd_pr__nfet_01v8[id]
-print pair_margin tail_margin preamp_margin division_vds tail_current > headroom.txt
+print tail_current > headroom.txt
+alter vhold dc = 0
 
 * Ramp, then the codes
 save vd vc0p#branch vc0n#branch vi0p#branch vi0n#branch vc2p#branch vc2n#branch vi2p#branch vi2n#branch vc13p#branch vc13n#branch vi13p#branch vi13n#branch

@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from gibfold.crossings import zero_crossings  # noqa: E402
+from gibfold.headroom import margins, read_margins, worst  # noqa: E402
 
 LSB = 15.625e-3
 CODES = 32
@@ -55,15 +56,33 @@ def trip(grid, core, offset, target, where):
     return float(found[np.argmin(np.abs(found - target))])
 
 
+CLASSES = (
+    ("pair", r"core\.xm[ab]|path\w+\.xm[ab]$"),
+    ("division", r"\.xmd[pn]|core\.xmd"),
+    ("tail", r"core\.xmt|path\w+\.xm[ts]|\.xm[56]$"),
+    ("preamp", r"\.xm[1-4]$"),
+    ("comparator", r"^comparator\."),
+)
+
+
 def headroom(folder):
+    """Least saturation margin in mV, overall and by device class, with the worst device."""
+    judged = margins(read_margins((folder / "margins.txt").read_text()))
+    figures = {}
+    for name, pattern in CLASSES:
+        picked = {key: value for key, value in judged.items() if re.search(pattern, key[1])}
+        if not picked:
+            raise ValueError(f"margins.txt holds no {name} device")
+        figures[name] = worst(picked)
+    return worst(judged), figures
+
+
+def tail_current(folder):
     text = (folder / "headroom.txt").read_text()
-    values = {}
-    for name in ("pair_margin", "tail_margin", "preamp_margin", "division_vds", "tail_current"):
-        match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
-        if not match:
-            raise ValueError(f"headroom.txt holds no {name}")
-        values[name] = float(match[1])
-    return values
+    match = re.search(r"^tail_current\s*=\s*(\S+)", text, re.M)
+    if not match:
+        raise ValueError("headroom.txt holds no tail_current")
+    return float(match[1])
 
 
 def main():
@@ -90,10 +109,12 @@ def main():
     print(f"span_lsb = {min(spans.values()):.4f}")
     print(f"step_max_lsb = {max(steps.values()):.4f}")
     print(f"fold_range_lsb = {fold_range:.4f}")
-    margins = headroom(folder)
-    print(f"saturation_margin_min_v = {min(margins['pair_margin'], margins['tail_margin'], margins['preamp_margin']):.4f}")
-    print(f"division_vds_v = {margins['division_vds']:.4f}")
-    print(f"folder_tail_ua = {margins['tail_current'] * 1e6:.3f}")
+    (least, point, device), classes = headroom(folder)
+    for name, (margin, at, where) in classes.items():
+        print(f"margin_{name}_mv = {margin * 1e3:.1f}")
+    print(f"worst saturation margin: {device} at {point:+g} LSB")
+    print(f"headroom_margin_mv = {least * 1e3:.1f}")
+    print(f"folder_tail_ua = {tail_current(folder) * 1e6:.3f}")
 
 
 if __name__ == "__main__":

@@ -16,7 +16,7 @@ zc: zero crossings of the sixteen folded currents, CLK low
 .include ../spice/gibfold_frontend.spice
 .include ../spice/gibfold_slice.spice
 
-.param vdd=1.8 vcm=1.2 lsb=15.625m
+.param vdd=1.8 vcm=1.3 lsb=15.625m
 
 * Supplies and references
 vdd vdd 0 {vdd}

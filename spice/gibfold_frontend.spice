@@ -9,9 +9,13 @@
 * Ladder
 xladder VREFP VREFN VSS T2 T6 T10 T14 T18 T22 T26 T30 T34 T38 T42 T46 T50 T54 T58 T62 T24 T40 gibfold_ladder
 
-* Bias and fold-range servo, with its replica preamplifier at 2 LSB
-xbias VDD VSS REPP REPN VBN VTAIL VCAS VBT0 VBT1 VBT2 VBC gibfold_bias
-xreplica VDD VSS T34 T30 T30 T30 REPP REPN VBN gibfold_preamp
+* Bias and fold-range servo. The replica preamps are driven at 4 LSB
+* (T38 - T34 on one pair, T30 - T34 on the other), and two of them in
+* parallel cut the replica's offset by a square root of two, because the
+* folder tails follow the ratio of offset to drive twice over.
+xbias VDD VSS REPP REPN VBN VTAIL VCAS VBT0 VBT1 VBT2 VBC VREFP VREFN gibfold_bias
+xreplica0 VDD VSS T38 T30 T34 T34 REPP REPN VBN gibfold_preamp
+xreplica1 VDD VSS T38 T30 T34 T34 REPP REPN VBN gibfold_preamp
 
 * Folder preamplifiers, transition 2 + 4q against taps (2 + 4q, 62 - 4q)
 xpre0  VDD VSS INP INN T2  T62 PRE0P PRE0N VBN gibfold_preamp
@@ -46,25 +50,102 @@ xpremsblo VDD VSS INP INN T24 T40 MLOP MLON VBN gibfold_preamp
 xmsbhi VDD VSS MHIP MHIN HIP HIN VTAIL VCAS gibfold_msb_path
 xmsblo VDD VSS MLOP MLON LOP LON VTAIL VCAS gibfold_msb_path
 
+* ---------------------------------------------------------------------------
+* Wire load estimates
+* ---------------------------------------------------------------------------
+
+* Floorplan: the ladder runs along a row of 21 preamps at a 35 um pitch, the
+* core sits 150 um above it and the bias cell at the row's end. Wires are
+* taken at 0.15 fF/um and lumped on their nets.
+
+* Preamp outputs to the core, 150 um each
+cwpre0p PRE0P VSS 22.5f
+cwpre0n PRE0N VSS 22.5f
+cwpre1p PRE1P VSS 22.5f
+cwpre1n PRE1N VSS 22.5f
+cwpre2p PRE2P VSS 22.5f
+cwpre2n PRE2N VSS 22.5f
+cwpre3p PRE3P VSS 22.5f
+cwpre3n PRE3N VSS 22.5f
+cwpre4p PRE4P VSS 22.5f
+cwpre4n PRE4N VSS 22.5f
+cwpre5p PRE5P VSS 22.5f
+cwpre5n PRE5N VSS 22.5f
+cwpre6p PRE6P VSS 22.5f
+cwpre6n PRE6N VSS 22.5f
+cwpre7p PRE7P VSS 22.5f
+cwpre7n PRE7N VSS 22.5f
+cwpre8p PRE8P VSS 22.5f
+cwpre8n PRE8N VSS 22.5f
+cwpre9p PRE9P VSS 22.5f
+cwpre9n PRE9N VSS 22.5f
+cwpre10p PRE10P VSS 22.5f
+cwpre10n PRE10N VSS 22.5f
+cwpre11p PRE11P VSS 22.5f
+cwpre11n PRE11N VSS 22.5f
+cwpre12p PRE12P VSS 22.5f
+cwpre12n PRE12N VSS 22.5f
+cwpre13p PRE13P VSS 22.5f
+cwpre13n PRE13N VSS 22.5f
+cwpre14p PRE14P VSS 22.5f
+cwpre14n PRE14N VSS 22.5f
+cwpre15p PRE15P VSS 22.5f
+cwpre15n PRE15N VSS 22.5f
+cwprehip PREHIP VSS 22.5f
+cwprehin PREHIN VSS 22.5f
+cwprelop PRELOP VSS 22.5f
+cwprelon PRELON VSS 22.5f
+
+* Ladder taps to their preamps, 100 um each
+cwt2 T2 VSS 15f
+cwt6 T6 VSS 15f
+cwt10 T10 VSS 15f
+cwt14 T14 VSS 15f
+cwt18 T18 VSS 15f
+cwt22 T22 VSS 15f
+cwt26 T26 VSS 15f
+cwt30 T30 VSS 15f
+cwt34 T34 VSS 15f
+cwt38 T38 VSS 15f
+cwt42 T42 VSS 15f
+cwt46 T46 VSS 15f
+cwt50 T50 VSS 15f
+cwt54 T54 VSS 15f
+cwt58 T58 VSS 15f
+cwt62 T62 VSS 15f
+cwt24 T24 VSS 15f
+cwt40 T40 VSS 15f
+
+* Bias lines: VBN along the preamp row (750 um), VTAIL and VCAS across the
+* core and both coarse paths (700 um)
+cwvbn   VBN   VSS 112.5f
+cwvtail VTAIL VSS 105f
+cwvcas  VCAS  VSS 105f
+
 * Bias start point, from the typical operating point. ngspice in HSPICE
 * compatibility starts every DC sweep point afresh, and the bias core then
 * needs gmin stepping at each one.
 .nodeset v(xbias.vp)=0.571
 .nodeset v(xbias.vn)=0.714
-.nodeset v(xbias.x)=0.924
-.nodeset v(vtail)=0.726
-.nodeset v(vcas)=1.480
-.nodeset v(xbias.st)=0.022
-.nodeset v(xbias.vcp)=0.838
-.nodeset v(xbias.vcn)=1.274
-.nodeset v(xbias.g1)=1.123
-.nodeset v(xbias.g2)=1.233
-.nodeset v(xbias.vcr)=1.488
-.nodeset v(xbias.lv)=0.583
-.nodeset v(xbias.lr)=0.586
-.nodeset v(vbn)=0.720
-.nodeset v(xbias.xc)=0.924
-.nodeset v(xbias.a1)=0.833
-.nodeset v(xbias.pt)=0.576
-.nodeset v(xbias.vq)=1.368
+.nodeset v(xbias.x)=0.892
+.nodeset v(vtail)=0.695
+.nodeset v(vcas)=1.666
+.nodeset v(xbias.st)=0.021
+.nodeset v(xbias.vcp)=0.839
+.nodeset v(xbias.vcn)=1.277
+.nodeset v(xbias.g1)=1.111
+.nodeset v(xbias.g2)=1.215
+.nodeset v(xbias.vcr)=1.530
+.nodeset v(xbias.lv)=0.796
+.nodeset v(xbias.lvs)=0.452
+.nodeset v(xbias.lr)=0.625
+.nodeset v(vbn)=0.712
+.nodeset v(xbias.xc)=0.892
+.nodeset v(xbias.a1)=0.851
+.nodeset v(xbias.pt)=0.558
+.nodeset v(xbias.vq)=1.369
+.nodeset v(xbias.vis)=1.037
+.nodeset v(xbias.oa)=0.576
+.nodeset v(xbias.px)=0.495
+.nodeset v(vbc)=0.893
 .ends gibfold_frontend

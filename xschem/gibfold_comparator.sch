@@ -13,52 +13,40 @@ C {opin.sym} -700 -290 0 0 {name=p6 lab=Q}
 C {opin.sym} -700 -260 0 0 {name=p7 lab=QB}
 C {ipin.sym} -700 -230 0 0 {name=p8 lab=VBC}
 T {gibfold_comparator: current comparator with cascode mirror input} -700 -680 0 0 0.4 0.4 {}
-T {VBC is about 0.65 V at tt, from one diode-connected} -700 -160 0 0 0.2 0.2 {}
-T {pfet_01v8_lvt W=1.5 L=2 fed by 10 uA} -700 -140 0 0 0.2 0.2 {}
+T {VBC is about 0.95 V at tt, from one diode-connected} -700 -160 0 0 0.2 0.2 {}
+T {pfet_01v8_lvt W=3.2 L=2 fed from the folder tail} -700 -140 0 0 0.2 0.2 {}
 T {Input mirrors} 0 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -440 0 0 {name=MINP[1:0] L=1 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -440 0 0 {name=MINP[1:0] L=0.5 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -470 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} -20 -440 0 0 {name=l10 lab=INP}
-C {lab_pin.sym} 20 -410 0 1 {name=l11 lab=MIDP}
+C {lab_pin.sym} 20 -410 0 1 {name=l11 lab=INP}
 C {lab_pin.sym} 20 -440 0 1 {name=l12 lab=VDD}
-T {0.99 V at 85 uA, 14 um2 for matching} 60 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -280 0 0 {name=MCASP[1:0] L=0.5 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -310 0 1 {name=l13 lab=MIDP}
-C {lab_pin.sym} -20 -280 0 0 {name=l14 lab=VBC}
-C {lab_pin.sym} 20 -250 0 1 {name=l15 lab=INP}
-C {lab_pin.sym} 20 -280 0 1 {name=l16 lab=VDD}
-T {short and wide, keeps 0.34 V across MIN} 60 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -440 0 0 {name=MOUTP L=1 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {diode input, VSG 0.55 V at 88 uA: room for the division units at ss. An input cascode would not fit under this VSG at 85 C} 60 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -440 0 0 {name=MOUTP L=0.5 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -470 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 480 -440 0 0 {name=l18 lab=INP}
 C {lab_pin.sym} 520 -410 0 1 {name=l19 lab=COPYP}
 C {lab_pin.sym} 520 -440 0 1 {name=l20 lab=VDD}
 T {one unit for the 2:1 copy} 560 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -280 0 0 {name=MOCASP L=0.5 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -280 0 0 {name=MOCASP L=0.5 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -310 0 1 {name=l21 lab=COPYP}
 C {lab_pin.sym} 480 -280 0 0 {name=l22 lab=VBC}
 C {lab_pin.sym} 520 -250 0 1 {name=l23 lab=LATCHP}
 C {lab_pin.sym} 520 -280 0 1 {name=l24 lab=VDD}
-T {one cascode unit} 560 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -440 0 0 {name=MINN[1:0] L=1 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {cascode keeps the latch swing off the input} 560 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -440 0 0 {name=MINN[1:0] L=0.5 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -470 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 980 -440 0 0 {name=l26 lab=INN}
-C {lab_pin.sym} 1020 -410 0 1 {name=l27 lab=MIDN}
+C {lab_pin.sym} 1020 -410 0 1 {name=l27 lab=INN}
 C {lab_pin.sym} 1020 -440 0 1 {name=l28 lab=VDD}
 T {matches MINP} 1060 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -280 0 0 {name=MCASN[1:0] L=0.5 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1020 -310 0 1 {name=l29 lab=MIDN}
-C {lab_pin.sym} 980 -280 0 0 {name=l30 lab=VBC}
-C {lab_pin.sym} 1020 -250 0 1 {name=l31 lab=INN}
-C {lab_pin.sym} 1020 -280 0 1 {name=l32 lab=VDD}
-T {matches MCASP} 1060 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -440 0 0 {name=MOUTN L=1 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -440 0 0 {name=MOUTN L=0.5 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -470 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 1480 -440 0 0 {name=l34 lab=INN}
 C {lab_pin.sym} 1520 -410 0 1 {name=l35 lab=COPYN}
 C {lab_pin.sym} 1520 -440 0 1 {name=l36 lab=VDD}
 T {matches MOUTP} 1560 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -280 0 0 {name=MOCASN L=0.5 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -280 0 0 {name=MOCASN L=0.5 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -310 0 1 {name=l37 lab=COPYN}
 C {lab_pin.sym} 1480 -280 0 0 {name=l38 lab=VBC}
 C {lab_pin.sym} 1520 -250 0 1 {name=l39 lab=LATCHN}

@@ -15,19 +15,11 @@ T {gibfold_msb_comparator: latched comparator with the fine comparator's input} 
 T {The input stage copies the fine comparator's, so coarse and fine decisions} -700 -180 0 0 0.2 0.2 {}
 T {see the same node voltage, pole and kickback path.} -700 -160 0 0 0.2 0.2 {}
 T {Input mirrors} 0 -600 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -440 0 0 {name=MINP[1:0] L=1 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -440 0 0 {name=MINP[1:0] L=0.5 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -470 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 20 -440 0 1 {name=l8 lab=VDD}
-T {as the fine comparator's MINP, so the node sits at the same voltage} 60 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -320 0 0 {name=MCASP[1:0] L=0.5 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -60 -320 0 0 {name=l9 lab=VBC}
-C {lab_pin.sym} 20 -320 0 1 {name=l10 lab=VDD}
-T {short and wide as the fine cascode, keeps 0.34 V across MINP} 60 -360 0 0 0.2 0.2 {}
-N 20 -410 20 -380 {lab=MIDP}
-N 20 -380 20 -350 {lab=MIDP}
-C {lab_pin.sym} 20 -380 0 1 {name=l103 lab=MIDP}
-N -60 -320 -20 -320 {lab=VBC}
-N 20 -290 20 -240 {lab=INP}
+T {diode input as the fine comparator's, so the node sits at the same voltage} 60 -480 0 0 0.2 0.2 {}
+N 20 -410 20 -240 {lab=INP}
 N -80 -240 20 -240 {lab=INP}
 N -140 -240 -80 -240 {lab=INP}
 N -80 -440 -80 -240 {lab=INP}
@@ -37,11 +29,11 @@ N -80 -520 260 -520 {lab=INP}
 N 260 -520 260 -440 {lab=INP}
 N 260 -440 280 -440 {lab=INP}
 C {lab_pin.sym} -140 -240 0 0 {name=l11 lab=INP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -440 0 0 {name=MOUTP L=1 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -440 0 0 {name=MOUTP L=0.5 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -470 0 1 {name=l12 lab=VDD}
 C {lab_pin.sym} 320 -440 0 1 {name=l13 lab=VDD}
 T {one unit for the 2:1 copy} 360 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -320 0 0 {name=MOCASP L=0.5 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -320 0 0 {name=MOCASP L=0.5 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 240 -320 0 0 {name=l14 lab=VBC}
 C {lab_pin.sym} 320 -320 0 1 {name=l15 lab=VDD}
 T {one cascode unit, shields the input from the latch swing} 360 -360 0 0 0.2 0.2 {}
@@ -51,19 +43,11 @@ C {lab_pin.sym} 320 -380 0 1 {name=l104 lab=COPYP}
 N 240 -320 280 -320 {lab=VBC}
 N 320 -290 320 -240 {lab=LATCHP}
 C {lab_pin.sym} 320 -240 0 1 {name=l16 lab=LATCHP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -440 0 0 {name=MINN[1:0] L=1 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -440 0 0 {name=MINN[1:0] L=0.5 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -470 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 1020 -440 0 1 {name=l18 lab=VDD}
 T {matches MINP} 1060 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -320 0 0 {name=MCASN[1:0] L=0.5 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 940 -320 0 0 {name=l19 lab=VBC}
-C {lab_pin.sym} 1020 -320 0 1 {name=l20 lab=VDD}
-T {matches MCASP} 1060 -360 0 0 0.2 0.2 {}
-N 1020 -410 1020 -380 {lab=MIDN}
-N 1020 -380 1020 -350 {lab=MIDN}
-C {lab_pin.sym} 1020 -380 0 1 {name=l105 lab=MIDN}
-N 940 -320 980 -320 {lab=VBC}
-N 1020 -290 1020 -240 {lab=INN}
+N 1020 -410 1020 -240 {lab=INN}
 N 920 -240 1020 -240 {lab=INN}
 N 860 -240 920 -240 {lab=INN}
 N 920 -440 920 -240 {lab=INN}
@@ -73,11 +57,11 @@ N 920 -520 1260 -520 {lab=INN}
 N 1260 -520 1260 -440 {lab=INN}
 N 1260 -440 1280 -440 {lab=INN}
 C {lab_pin.sym} 860 -240 0 0 {name=l21 lab=INN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -440 0 0 {name=MOUTN L=1 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -440 0 0 {name=MOUTN L=0.5 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 -470 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} 1320 -440 0 1 {name=l23 lab=VDD}
 T {matches MOUTP} 1360 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -320 0 0 {name=MOCASN L=0.5 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -320 0 0 {name=MOCASN L=0.5 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1240 -320 0 0 {name=l24 lab=VBC}
 C {lab_pin.sym} 1320 -320 0 1 {name=l25 lab=VDD}
 T {matches MOCASP} 1360 -360 0 0 0.2 0.2 {}

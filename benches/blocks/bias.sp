@@ -8,7 +8,7 @@ bias: bias lines, folder tail and fold range of gibfold_bias
 .include ../../build/xschem/gibfold_preamp.spice
 .include ../../build/xschem/gibfold_bias.spice
 
-.param vdd=1.8 vcm=1.2 lsb=15.625m
+.param vdd=1.8 vcm=1.3 lsb=15.625m
 
 * ---------------------------------------------------------------------------
 * Supplies and references
@@ -31,7 +31,7 @@ xladder vrefp vrefn 0 t2 t6 t10 t14 t18 t22 t26 t30 t34 t38 t42 t46 t50 t54 t58 
 * ---------------------------------------------------------------------------
 
 vbias_meter vdd vdd_bias 0
-xbias vdd_bias 0 repp repn vbn vtail vcas vbt0 vbt1 vbt2 vbc gibfold_bias
+xbias vdd_bias 0 repp repn vbn vtail vcas vbt0 vbt1 vbt2 vbc vrefp vrefn gibfold_bias
 xreplica vdd 0 t34 t30 t30 t30 repp repn vbn gibfold_preamp
 
 * ---------------------------------------------------------------------------

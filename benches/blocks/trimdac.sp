@@ -9,7 +9,7 @@ trimdac: codes, steps and output load of gibfold_trimdac on the three unit lines
 .include ../../build/xschem/gibfold_bias.spice
 .include ../../build/xschem/gibfold_trimdac.spice
 
-.param vdd=1.8 vcm=1.2 lsb=15.625m vout=1.0
+.param vdd=1.8 vcm=1.3 lsb=15.625m vout=1.0
 
 * ---------------------------------------------------------------------------
 * Supplies and references
@@ -31,7 +31,7 @@ xladder vrefp vrefn 0 t2 t6 t10 t14 t18 t22 t26 t30 t34 t38 t42 t46 t50 t54 t58 
 * Bias cell with its replica preamp and loads
 * ---------------------------------------------------------------------------
 
-xbias vdd 0 repp repn vbn vtail vcas vbt0 vbt1 vbt2 vbc gibfold_bias
+xbias vdd 0 repp repn vbn vtail vcas vbt0 vbt1 vbt2 vbc vrefp vrefn gibfold_bias
 xreplica vdd 0 t34 t30 t30 t30 repp repn vbn gibfold_preamp
 
 xpretail pretail vbn 0 0 sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=42
