@@ -126,7 +126,7 @@ foreach point -31 31 -6
       end
     end
   end
-  foreach q pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 pre8 pre9 pre10 pre11 pre12 pre13 pre14 pre15 prehi prelo replica0 replica1 premsbhi premsblo
+  foreach q pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 pre8 pre9 pre10 pre11 pre12 pre13 pre14 pre15 prehi prelo replica0 replica1 replica2 replica3 premsbhi premsblo
     foreach d xm1 xm2 xm3 xm4 xm5 xm6
       echo "device {$q}.{$d}" >> margins.txt
       show m.xfront.x{$q}.{$d}.msky130_fd_pr__nfet_01v8 : id vds vdsat >> margins.txt

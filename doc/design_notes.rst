@@ -99,6 +99,65 @@ With the default trapezoidal integration, the currents through the benches'
 the trim DAC looked non-monotonic in bit weight. The zc and trim decks now
 use Gear integration, and the same DAC steps by 1.40 uA at every code.
 
+1.10 The preamp drop followed the constant-gm current
+------------------------------------------------------
+
+The preamp tails mirrored the constant-gm core, so the load drop I R moved as
+1/(mu R), 0.42 V at ss_cold and about 2.3 times that at ff_hot, and no
+fixed ratio kept the division units saturated at ss_cold and the folder
+tails saturated at ff_hot. The tails now mirror a reference current set by
+VREFP - VREFN across two load-type res_high_po units in series (RB1, RB2),
+held there by a one-stage amplifier (MO1 to MO4) that drives VBN. Each tail
+carries the reference current through a load equal to RB1 and RB2 in
+series, so the drop equals the reference
+difference, 0.53 V, at every corner. The bias bench measured 119 to 123 uA
+in a preamp tail over -40 to 85 C at tt. The loop's phase margin is 72 to
+76 degrees in the stability bench.
+
+1.11 Cascode and comparator biases came from the constant-gm current
+--------------------------------------------------------------------
+
+VCAS, the LV followers and VBC were fed from the constant-gm core, while the
+tails follow the servo, which sets them about 1.8 times higher at ss_cold.
+At ss_cold the comparator's input mirror was 0.13 V into triode and the
+folder pairs about 25 mV. The VCAS diodes now carry a copy of the servo-set
+tail at the division units' density (MP5 from PT), followers at the folder
+pair's density place LVS at a pair's source, and a copy of the preamp
+reference current through RM sets LV a fixed 0.43 V above it, because a
+current proportional to 1/R through a resistor of the same kind gives a
+drop that no corner moves. VBC is fed from a tail copy (MN9).
+
+1.12 The comparator's input cascode did not fit at 85 C
+--------------------------------------------------------
+
+With the mirror on pfet_01v8_lvt, the input node sits one VSG below VDD.
+At ff_hot that VSG is 0.35 V, and BSIM4 gives each of the mirror device and
+its cascode a Vdsat near 0.2 V, so the two cannot both be saturated. The
+headroom bench found the cascode 127 to 182 mV short at ff_hot for every
+VBC tried (MP10 W = 1.5, 2.3, 3.6 and 6 um, cascodes of W = 14 and 28 um).
+The input-side cascode is removed: the input device is a plain diode, and
+the copy side keeps its cascode (MOCASP), which holds the latch swing off
+the input. Both halves have the same structure, so the copy ratio's
+dependence on VDS is common to both and cancels in the comparison. The
+mirror devices were also made short and wide (W = 28, L = 0.5 um), which
+lowers the input node's VSG to 0.55 V at tt and leaves the division units
+their headroom at ss_cold.
+
+1.13 The servo oscillated at -40 C
+----------------------------------
+
+After the tails were widened (W = 60 um) and the replica and sense devices
+enlarged for matching, the servo's phase margin at tt and -40 C was -28
+degrees, and the trim bench's DAC currents swung by 10 uA at about 20 MHz.
+The stability bench had only run each corner at its own temperature. The
+wide off-side mirror (MP18 at W = 181 um on 8 % of the tail) had put a pole
+near 5 MHz, and the zero resistor R3 (L = 80 um) held the loop gain flat
+near +9 dB up to 20 MHz. The off-side diode and its copy were made small
+(MP13 W = 32 um, MP18 W = 29.1 um), the dominant capacitors grown to
+28 x 28 um and R3 shortened to 20 um. The margin is then 97 degrees at
+-40 C and 100 degrees at 27 C (tt), and 87 to 97 degrees at ff_hot. Two
+project rows hold both loops at -40 and 85 C at every corner.
+
 2. Limits and their attempts
 ============================
 

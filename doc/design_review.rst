@@ -130,3 +130,139 @@ given below.
      - The trim search ramps over the whole range, -35 to +35 LSB, and
        fits all four crossings of each comparator in one ngspice process.
      - adc bench, row trim_search_coverage
+
+3. Findings on the first converter and the revised plan
+=======================================================
+
+The first converter was reviewed after it landed, and the plan revised for
+its findings was reviewed once more. The table gives each finding's case,
+severity, fix and the bench that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - VBC came from the constant-gm current, which falls at ss_cold while
+       the mirror current rises, so the comparator's input mirror was
+       0.13 V into triode at ss_cold.
+     - Serious
+     - VBC is fed from a copy of the servo-set folder tail. The input-side
+       cascode is removed: at 85 C the pfet_01v8_lvt mirror's VSG (0.35 V
+       at ff_hot) cannot hold two saturated devices. The copy side keeps its
+       cascode against kickback.
+     - trim bench, row headroom_margin
+   * - R11
+     - VCAS and the LV followers ran from the constant-gm current and in
+       weak inversion, which put every folder pair at the edge of
+       saturation, and the preamp drop fell to 0.42 V at ss_cold.
+     - Serious
+     - The VCAS diodes carry a servo-set current at the division units'
+       density. Followers at the folder pair's density set LVS at a pair's
+       source, and a reference-current drop across RM sets LV 0.3 V above
+       it, independent of corner.
+     - trim bench, row headroom_margin
+   * - R12
+     - The SNDR figures held no noise and did not say so.
+     - Serious
+     - Noise bench (.noise on the front end with its slices, KLU off) at
+       every corner, with the res_high_po share printed. The adc bench
+       folds the estimate into sndr_db and prints the noiseless figure.
+     - noise bench, adc bench
+   * - R13
+     - No wire loads on the long nets of the SPICE levels, and the skew was
+       taken at input nodes that differ between coarse and fine comparators.
+     - Serious
+     - Estimated wire loads on preamp outputs, ladder taps, bias lines,
+       CLK_BUF and comparator outputs. The MSB comparators have the fine
+       comparator's input stage and a dummy trim DAC at code 16. Skew is
+       taken at the latch inputs.
+     - adc bench (skew_ns)
+   * - R14
+     - The overrange clamp has 4 LSB of margin against skew, not 8.
+     - Serious
+     - Skew held under 0.4 ns at every corner. Encoder bench cases at codes
+       28 to 35 with the coarse bits skewed by up to 4 LSB.
+     - adc bench (skew_ns), encoder bench (not built yet)
+   * - R15
+     - The whole-converter bench took an hour a run.
+     - Serious
+     - Trip levels from a clock-low ramp and a short clocked search without
+       the encoder, and the sine in a second process with the encoder.
+     - design notes (CPU minutes of every bench)
+   * - R16
+     - The bias benches loaded the bias lines with fewer devices than the
+       converter has, and the start-up bench did not meter VBC.
+     - Minor
+     - The stability, start-up and bias benches simulate the whole
+       converter with CLK low, so every line carries its own loads. VBC's
+       current is metered.
+     - stability, startup and bias benches
+   * - R17
+     - The code behind the adc figures had no tests, and a cut record gave
+       figures without complaint.
+     - Minor
+     - Each reader checks that its record covers its last sampling instant
+       and whole window, with known-answer tests.
+     - pytest
+   * - R18
+     - Power was near its limit and its spread between samples was not
+       explained.
+     - Minor
+     - Power re-tabulated from the netlists in the design notes. The spread
+       came mostly from the folder tails, now held by the bias matching.
+     - adc bench (power_mw)
+   * - R19
+     - A new user could not run the tests from the README.
+     - Minor
+     - Two README commands that set up their own Python environment.
+     - README
+   * - R20
+     - Four leaf sheets came from a schematic writer.
+     - Minor
+     - The writer is removed and the sheets are the sources.
+     - repository
+   * - R21
+     - No fixed preamp drop holds at both ss_cold and ff_hot under a
+       constant-gm tail.
+     - Serious
+     - The preamp tails mirror a reference current set by VREFP - VREFN
+       across two load-type resistors, held by a one-stage amplifier, so the
+       drop is the reference difference (0.53 V) at every corner. The new
+       loop has its own stability and start-up rows.
+     - stability bench (reference_stability), startup bench
+       (reference_startup)
+   * - R22
+     - With the input common mode at 1.2 V the end preamp tails were in
+       triode at ss_cold.
+     - Serious
+     - Input common mode 1.3 V. Margins are taken at -31 and +31 LSB and
+       at a fold peak.
+     - trim bench, row headroom_margin
+   * - R23
+     - The run-time levers of R15 did not close the budget.
+     - Serious
+     - As R15, with a tolerance saving measured against a reference run.
+     - design notes (CPU minutes)
+   * - R24
+     - The held balancing pairs are in triode by design.
+     - Minor
+     - Left out of the headroom row by name.
+     - trim bench
+   * - R25
+     - The preamp count in the plan was wrong.
+     - Minor
+     - Power re-tabulated from the netlists.
+     - design notes
+   * - R26
+     - The bias currents spread with mismatch (folder tail sigma 12 %).
+     - Serious
+     - The replica is driven at 4 LSB instead of 2 by two preamps in
+       parallel, the replica folder pair has four times the area, and the
+       sense mirrors are larger. A bias bench prints the spread.
+     - bias bench, rows bias_spread_*

@@ -10,12 +10,14 @@
 xladder VREFP VREFN VSS T2 T6 T10 T14 T18 T22 T26 T30 T34 T38 T42 T46 T50 T54 T58 T62 T24 T40 gibfold_ladder
 
 * Bias and fold-range servo. The replica preamps are driven at 4 LSB
-* (T38 - T34 on one pair, T30 - T34 on the other), and two of them in
-* parallel cut the replica's offset by a square root of two, because the
-* folder tails follow the ratio of offset to drive twice over.
+* (T38 - T34 on one pair, T30 - T34 on the other), and four of them in
+* parallel halve the replica's offset, because the folder tails follow the
+* ratio of offset to drive twice over.
 xbias VDD VSS REPP REPN VBN VTAIL VCAS VBT0 VBT1 VBT2 VBC VREFP VREFN gibfold_bias
 xreplica0 VDD VSS T38 T30 T34 T34 REPP REPN VBN gibfold_preamp
 xreplica1 VDD VSS T38 T30 T34 T34 REPP REPN VBN gibfold_preamp
+xreplica2 VDD VSS T38 T30 T34 T34 REPP REPN VBN gibfold_preamp
+xreplica3 VDD VSS T38 T30 T34 T34 REPP REPN VBN gibfold_preamp
 
 * Folder preamplifiers, transition 2 + 4q against taps (2 + 4q, 62 - 4q)
 xpre0  VDD VSS INP INN T2  T62 PRE0P PRE0N VBN gibfold_preamp

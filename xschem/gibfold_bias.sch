@@ -58,19 +58,19 @@ C {lab_pin.sym} 980 300 0 0 {name=l35 sig_type=std_logic lab=VN}
 C {lab_pin.sym} 1020 330 0 0 {name=l36 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 300 0 0 {name=l37 sig_type=std_logic lab=VSS}
 T {L as MN1, so it wins at every corner} 1060 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=MN4 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=MN4 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 0 {name=l38 sig_type=std_logic lab=VP}
 C {lab_pin.sym} 1480 300 0 0 {name=l39 sig_type=std_logic lab=ST}
 C {lab_pin.sym} 1520 330 0 0 {name=l40 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 300 0 0 {name=l41 sig_type=std_logic lab=VSS}
-T {pulls VP down while the core is dead} 1560 280 0 0 0.2 0.2 {}
+T {pulls VP down while the core is dead, strong enough to start it within 100 ns at ss_cold} 1560 280 0 0 0.2 0.2 {}
 T {Core copies} 2000 -150 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 0 0 0 {name=MP4 L=1 W=14.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 0 0 0 {name=MP4 L=1 W=22 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 30 0 0 {name=l50 sig_type=std_logic lab=VTAIL}
 C {lab_pin.sym} 2480 0 0 0 {name=l51 sig_type=std_logic lab=VP}
 C {lab_pin.sym} 2520 -30 0 0 {name=l52 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2520 0 0 0 {name=l53 sig_type=std_logic lab=VDD}
-T {fixed tail share the servo cannot remove} 2560 -20 0 0 0.2 0.2 {}
+T {fixed tail share the servo cannot remove, 10 uA or more with VREFP = VREFN} 2560 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MP5 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 30 0 0 {name=l54 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 2980 0 0 0 {name=l55 sig_type=std_logic lab=PT}
@@ -249,12 +249,12 @@ C {lab_pin.sym} 2020 1830 0 0 {name=l172 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 1980 1800 0 0 {name=l173 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 2020 1770 0 0 {name=l174 sig_type=std_logic lab=A1P}
 C {lab_pin.sym} 2020 1800 0 0 {name=l175 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 1500 0 0 {name=MP18 L=2 W=23.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 1500 0 0 {name=MP18 L=2 W=29.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2520 1530 0 0 {name=l176 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 2480 1500 0 0 {name=l177 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 2520 1470 0 0 {name=l178 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2520 1500 0 0 {name=l179 sig_type=std_logic lab=VDD}
-T {off-side copy times the target ratio 5.9, a 5.9 LSB fold at 4 LSB drive} 2560 1480 0 0 0.2 0.2 {}
+T {off-side copy times the target ratio 7.3, a 5.9 LSB fold at 4 LSB drive} 2560 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 1800 0 0 {name=MP19 L=0.5 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2520 1830 0 0 {name=l180 sig_type=std_logic lab=X}
 C {lab_pin.sym} 2480 1800 0 0 {name=l181 sig_type=std_logic lab=VCP}
@@ -294,11 +294,11 @@ C {lab_pin.sym} 3480 1500 0 0 {name=l205 sig_type=std_logic lab=X}
 C {lab_pin.sym} 3520 1470 0 0 {name=l206 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3520 1500 0 0 {name=l207 sig_type=std_logic lab=VDD}
 T {servo share of the folder tail} 3560 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 2100 0 0 {name=C2 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 2100 0 0 {name=C2 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3000 2070 0 0 {name=l208 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3000 2130 0 0 {name=l209 sig_type=std_logic lab=XC}
 T {dominant pole, split so that X powers up near its working level} 3040 2080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 2400 0 0 {name=C3 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 2400 0 0 {name=C3 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3000 2370 0 0 {name=l210 sig_type=std_logic lab=XC}
 C {lab_pin.sym} 3000 2430 0 0 {name=l211 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 3500 2100 0 0 {name=R3 W=2 L=20 model=res_high_po spiceprefix=X mult=1}
@@ -361,18 +361,18 @@ C {sky130_fd_pr/res_high_po.sym} 5000 0 0 0 {name=RB1 W=2 L=23.6 model=res_high_
 C {lab_pin.sym} 5000 30 0 0 {name=l251 sig_type=std_logic lab=RB}
 C {lab_pin.sym} 5000 -30 0 0 {name=l252 sig_type=std_logic lab=VREFP}
 C {lab_pin.sym} 4980 0 0 0 {name=l253 sig_type=std_logic lab=VSS}
-T {two preamp loads in series, so the drop tracks VREFP - VREFN} 5040 -20 0 0 0.2 0.2 {}
+T {half a preamp load each: the pair is one load, so the drop equals VREFP - VREFN} 5040 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5000 200 0 0 {name=RB2 W=2 L=23.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5000 230 0 0 {name=l254 sig_type=std_logic lab=VIS}
 C {lab_pin.sym} 5000 170 0 0 {name=l255 sig_type=std_logic lab=RB}
 C {lab_pin.sym} 4980 200 0 0 {name=l256 sig_type=std_logic lab=VSS}
-T {second load unit} 5040 180 0 0 0.2 0.2 {}
+T {second half of the load} 5040 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5500 300 0 0 {name=MB L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5520 270 0 0 {name=l257 sig_type=std_logic lab=VIS}
 C {lab_pin.sym} 5480 300 0 0 {name=l258 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 5520 330 0 0 {name=l259 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5520 300 0 0 {name=l260 sig_type=std_logic lab=VSS}
-T {half a preamp tail: 62 uA sets 124 uA in every tail} 5560 280 0 0 0.2 0.2 {}
+T {one preamp tail: 62 uA in every tail} 5560 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6000 0 0 0 {name=MO1 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6020 -30 0 0 {name=l261 sig_type=std_logic lab=OA}
 C {lab_pin.sym} 5980 0 0 0 {name=l262 sig_type=std_logic lab=VIS}
@@ -426,11 +426,11 @@ C {lab_pin.sym} 5980 900 0 0 {name=l292 sig_type=std_logic lab=PX}
 C {lab_pin.sym} 6020 870 0 0 {name=l293 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 6020 900 0 0 {name=l294 sig_type=std_logic lab=VDD}
 T {feeds RM from LV} 6060 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 6500 900 0 0 {name=RM W=2 L=38.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 6500 900 0 0 {name=RM W=2 L=55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 6500 930 0 0 {name=l295 sig_type=std_logic lab=LVS}
 C {lab_pin.sym} 6500 870 0 0 {name=l296 sig_type=std_logic lab=LV}
 C {lab_pin.sym} 6480 900 0 0 {name=l297 sig_type=std_logic lab=VSS}
-T {0.3 V above a pair source: Vdsat plus margin at every corner} 6540 880 0 0 0.2 0.2 {}
+T {0.43 V above a pair source: Vdsat plus margin at every corner} 6540 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 7000 900 0 0 {name=MX4 L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7020 870 0 0 {name=l298 sig_type=std_logic lab=LVS}
 C {lab_pin.sym} 6980 900 0 0 {name=l299 sig_type=std_logic lab=VBN}

@@ -1,0 +1,73 @@
+# ---------------------------------------------------------------------------
+# test_headroom.py: saturation margins from show output
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from gibfold.headroom import margins, pair_transition, read_margins, worst
+
+CASES = Path(__file__).parent / "cases"
+
+
+def small():
+    return read_margins((CASES / "margins_small.txt").read_text())
+
+
+def test_known_margins():
+    judged = margins(small())
+    assert judged[(-31.0, "core.xma0_0")] == pytest.approx(0.100)
+    assert judged[(-31.0, "core.xmb0_0")] == pytest.approx(0.070)
+    assert judged[(-31.0, "comparator.xcomp0.xminp[0]")] == pytest.approx(0.095)
+    assert judged[(-6.0, "core.xmt2_1")] == pytest.approx(0.030)
+    assert judged[(-6.0, "pre6.xm2")] == pytest.approx(0.240)
+
+
+def test_far_pairs_and_held_pairs_are_left_out():
+    judged = margins(small())
+    # folder 1 pair 1 sits at transition 22, far from -31 LSB (transition 1)
+    assert (-31.0, "core.xma1_1") not in judged
+    assert (-31.0, "core.xma1_4") not in judged
+    # preamp 0 sits at transition 2, far from -6 LSB (transition 26)
+    assert (-6.0, "pre0.xm1") not in judged
+
+
+def test_worst_in_both_orders():
+    first = {(-31.0, "a"): 0.2, (31.0, "b"): -0.1}
+    second = {(31.0, "b"): -0.1, (-31.0, "a"): 0.2}
+    assert worst(first) == worst(second) == (-0.1, 31.0, "b")
+    assert worst(margins(small()))[2] == "core.xmt2_1"
+
+
+def test_pair_transitions():
+    assert pair_transition("core.xma2_1") == 26
+    assert pair_transition("core.xmb0_4") == 66
+    assert pair_transition("core.xma3_4") == -2
+    assert pair_transition("pre15.xm3") == 62
+    assert pair_transition("prelo.xm1") == -2
+    assert pair_transition("pathmsbhi.xmb") == 40
+    assert pair_transition("pre3.xm5") is None
+    assert pair_transition("replica0.xm1") is None
+
+
+def test_missing_value_fails():
+    text = "point 0\ndevice core.xmt0_0\n id 1e-4\n vds 0.3\n"
+    with pytest.raises(ValueError, match="lacks vdsat"):
+        read_margins(text)
+
+
+def test_garbled_value_fails():
+    text = "point 0\ndevice core.xmt0_0\n id 1e-4\n vds nan\n vdsat 0.1\n"
+    with pytest.raises(ValueError, match="not finite"):
+        read_margins(text)
+
+
+def test_empty_input_fails():
+    with pytest.raises(ValueError, match="no operating point"):
+        read_margins("")
+
+
+def test_device_before_point_fails():
+    with pytest.raises(ValueError, match="before any point"):
+        read_margins("device core.xmt0_0\n")
