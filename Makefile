@@ -40,14 +40,23 @@ encoder-cosim: $(BUILD)/rtl/gibfold_encoder_cosim.vvp
 	grep -q '^encoder_cosim_failures = 0$$' $(BUILD)/rtl/encoder_cosim.log
 
 # ---------------------------------------------------------------------------
-# Tests and the whole converter at typical
+# Python environment, tests and the whole converter at typical
 # ---------------------------------------------------------------------------
 
-test: all
-	python3 -m pytest -q
+# The system's Python where there is one
+SYSTEM_PYTHON := $(firstword $(wildcard /usr/bin/python3) python3)
+VENV          := $(BUILD)/venv
+PYTHON        := $(VENV)/bin/python
 
-sim: all
-	python3 benches/adc.py
+$(PYTHON):
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q numpy pytest
+
+test: all $(PYTHON)
+	$(PYTHON) -m pytest -q
+
+sim: all $(PYTHON)
+	$(PYTHON) benches/adc.py
 
 clean:
 	rm -rf $(BUILD)

@@ -3,7 +3,7 @@ bias: bias currents of the converter at its operating point
 * bias.sp: bias currents with their own loads, for the mismatch spread
 * ---------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/gibfold_ladder.spice
 .include ../build/xschem/gibfold_bias.spice
 .include ../build/xschem/gibfold_preamp.spice

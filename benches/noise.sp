@@ -8,7 +8,7 @@ noise: input-referred noise at a crossing of slice 14, CLK low, from .noise
 * reset, so their input stages are in the figure and the latch's own noise at
 * the decision is not.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/gibfold_ladder.spice
 .include ../build/xschem/gibfold_bias.spice
 .include ../build/xschem/gibfold_preamp.spice

@@ -3,7 +3,7 @@ stability: loop gains of the fold-range servo and the preamp tail reference
 * stability.sp: return ratios of the two bias loops, AC
 * ---------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/gibfold_ladder.spice
 .include ../build/xschem/gibfold_bias.spice
 .include ../build/xschem/gibfold_preamp.spice

@@ -3,7 +3,7 @@ startup: power-up of the converter's bias with late references
 * startup.sp: supply ramp, then the references, bias currents settle
 * ---------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/gibfold_ladder.spice
 .include ../build/xschem/gibfold_bias.spice
 .include ../build/xschem/gibfold_preamp.spice
@@ -136,13 +136,13 @@ let reference_settle = (reference_last - ramp_end) * 1e9
 
 * Expected ranges over every corner and temperature
 let dead = 0
-if preamp_tail < 80u | preamp_tail > 200u
+if preamp_tail < 35u | preamp_tail > 100u
   let dead = 1
 end
 if folder_tail < 35u | folder_tail > 250u
   let dead = 1
 end
-if cascode_bias < 10u | cascode_bias > 80u
+if cascode_bias < 20u | cascode_bias > 300u
   let dead = 1
 end
 if trim_unit < 0.2u | trim_unit > 1.5u

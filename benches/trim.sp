@@ -3,7 +3,7 @@ trim: trim DAC span and step of slices 0, 2 and 13, CLK low
 * trim.sp: fold ramp and trim currents of three slices, every code
 * ---------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/gibfold_ladder.spice
 .include ../build/xschem/gibfold_bias.spice
 .include ../build/xschem/gibfold_preamp.spice

@@ -3,7 +3,7 @@ zc: zero crossings of the sixteen folded currents, CLK low
 * zc.sp: slow ramp of the front end into its comparator slices
 * ---------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/gibfold_ladder.spice
 .include ../build/xschem/gibfold_bias.spice
 .include ../build/xschem/gibfold_preamp.spice

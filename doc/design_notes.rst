@@ -123,7 +123,7 @@ At ss_cold the comparator's input mirror was 0.13 V into triode and the
 folder pairs about 25 mV. The VCAS diodes now carry a copy of the servo-set
 tail at the division units' density (MP5 from PT), followers at the folder
 pair's density place LVS at a pair's source, and a copy of the preamp
-reference current through RM sets LV a fixed 0.43 V above it, because a
+reference current through RM sets LV a fixed 0.38 V above it, because a
 current proportional to 1/R through a resistor of the same kind gives a
 drop that no corner moves. VBC is fed from a tail copy (MN9).
 
@@ -197,6 +197,43 @@ After attempt 3 the trim bench met both rows at ff_hot (span 3.18 LSB,
 largest step 0.295 LSB at 85 C) and at ss_cold for 27 and 85 C. At ss_cold
 and -40 C slice 13 found no crossing at code 31, so both trim rows stay
 open for the corner work.
+
+Attempt 4. The reference-tracking preamp bias and the replica at 4 LSB,
+with the servo ratio at 5.9 (fold range 6.2 to 6.3 LSB). At tt the span was
+3.34 to 3.66 LSB and the largest step 0.277 to 0.318 LSB, the step missing
+at 85 C.
+
+Attempt 5. Servo ratio 7.3, fold range 5.72 to 5.94 LSB over every corner
+and temperature. The span was 2.97 LSB at ss_cold and -40 C, the least,
+and the largest step 0.3257 LSB at ff_hot and 85 C, so neither row held
+everywhere. The ratio of the largest step to the least span over all nine
+runs is 0.110, and a DAC scale factor can meet both rows only when that
+ratio is at most 0.1. Two effects add up. The DAC's full-scale current
+rises against the folder tail by 4 % from -40 to 85 C (MN28 and the trim
+lines see other drain voltages than the tails, and the DAC units sit
+0.28 V above their diodes when hot), and the end codes trip further out on
+the flattening fold as the span grows. The trim rows stay open with these
+figures. The next step is a trim line whose mirrors see the tails' drain
+voltage.
+
+2.2 Bias matching
+-----------------
+
+The bias spread row holds each bias current's sigma to 3 % or less, from
+the bias bench with ten mismatch samples at tt.
+
+Attempt 1. The first converter's servo (replica at 2 LSB, one replica
+preamp): folder tail 10.8 %, trim line 10.4 %, preamp tail 1.2 %.
+
+Attempt 2. Replica at 4 LSB with two replica preamps, replica folder pair
+at four times the area, sense mirrors MN24 and MN25 at 64 um2: folder tail
+5.8 %, trim line 5.0 %. An operating-point sensitivity run at tt showed each
+replica input device moving the tail by 1.6 %/mV, and the replica's load
+resistors add about 2 % through their 0.3 % mismatch.
+
+Attempt 3. Four replica preamps in parallel, half-current preamps (the
+same gain and offset at half the power): folder tail 2.90 %, trim line
+2.64 %, preamp tail 1.33 %. All three rows are met.
 
 3. Run lengths
 ==============

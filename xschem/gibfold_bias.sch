@@ -71,12 +71,12 @@ C {lab_pin.sym} 2480 0 0 0 {name=l51 sig_type=std_logic lab=VP}
 C {lab_pin.sym} 2520 -30 0 0 {name=l52 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2520 0 0 0 {name=l53 sig_type=std_logic lab=VDD}
 T {fixed tail share the servo cannot remove, 10 uA or more with VREFP = VREFN} 2560 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MP5 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MP5 L=1 W=240 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 30 0 0 {name=l54 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 2980 0 0 0 {name=l55 sig_type=std_logic lab=PT}
+C {lab_pin.sym} 2980 0 0 0 {name=l55 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 3020 -30 0 0 {name=l56 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3020 0 0 0 {name=l57 sig_type=std_logic lab=VDD}
-T {two division units at their own density, 0.31 of a folder tail} 3060 -20 0 0 0.2 0.2 {}
+T {VCAS diode current, 0.93 of a folder tail, W/L 240 for a small Vdsat under VCAS at ss_cold} 3060 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=MP6 L=1 W=10.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 30 0 0 {name=l58 sig_type=std_logic lab=VCR}
 C {lab_pin.sym} 3480 0 0 0 {name=l59 sig_type=std_logic lab=VP}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 3980 0 0 0 {name=l63 sig_type=std_logic lab=VP}
 C {lab_pin.sym} 4020 -30 0 0 {name=l64 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4020 0 0 0 {name=l65 sig_type=std_logic lab=VDD}
 T {2 uA} 4060 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 300 0 0 {name=MN6 L=1.3 W=18.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 300 0 0 {name=MN6 L=1.3 W=56.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 270 0 0 {name=l66 sig_type=std_logic lab=LV}
 C {lab_pin.sym} 2480 300 0 0 {name=l67 sig_type=std_logic lab=VTAIL}
 C {lab_pin.sym} 2520 330 0 0 {name=l68 sig_type=std_logic lab=VSS}
@@ -146,12 +146,12 @@ C {lab_pin.sym} 1500 1170 0 0 {name=l100 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 1500 1230 0 0 {name=l101 sig_type=std_logic lab=VDD}
 T {1 pF holds VBC against the latch kickback of sixteen comparators} 1540 1180 0 0 0.2 0.2 {}
 T {Division-unit gate lines} 2000 750 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=MN11[1:0] L=4 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=MN11[5:0] L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 870 0 0 {name=l104 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 1980 900 0 0 {name=l105 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 2020 930 0 0 {name=l106 sig_type=std_logic lab=LV}
 C {lab_pin.sym} 2020 900 0 0 {name=l107 sig_type=std_logic lab=VSS}
-T {division units at their own current} 2060 880 0 0 0.2 0.2 {}
+T {six division units at their own density: VCAS settles in 0.1 us against 170 unit gates} 2060 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 900 0 0 {name=MN12 L=0.7 W=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 870 0 0 {name=l108 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2480 900 0 0 {name=l109 sig_type=std_logic lab=REPP}
@@ -426,11 +426,11 @@ C {lab_pin.sym} 5980 900 0 0 {name=l292 sig_type=std_logic lab=PX}
 C {lab_pin.sym} 6020 870 0 0 {name=l293 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 6020 900 0 0 {name=l294 sig_type=std_logic lab=VDD}
 T {feeds RM from LV} 6060 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 6500 900 0 0 {name=RM W=2 L=55 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 6500 900 0 0 {name=RM W=2 L=50.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 6500 930 0 0 {name=l295 sig_type=std_logic lab=LVS}
 C {lab_pin.sym} 6500 870 0 0 {name=l296 sig_type=std_logic lab=LV}
 C {lab_pin.sym} 6480 900 0 0 {name=l297 sig_type=std_logic lab=VSS}
-T {0.43 V above a pair source: Vdsat plus margin at every corner} 6540 880 0 0 0.2 0.2 {}
+T {0.38 V above a pair source: Vdsat plus margin at every corner} 6540 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 7000 900 0 0 {name=MX4 L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7020 870 0 0 {name=l298 sig_type=std_logic lab=LVS}
 C {lab_pin.sym} 6980 900 0 0 {name=l299 sig_type=std_logic lab=VBN}
@@ -443,3 +443,16 @@ C {lab_pin.sym} 7480 900 0 0 {name=l303 sig_type=std_logic lab=VTAIL}
 C {lab_pin.sym} 7520 930 0 0 {name=l304 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 7520 900 0 0 {name=l305 sig_type=std_logic lab=VSS}
 T {one folder tail for the followers} 7560 880 0 0 0.2 0.2 {}
+T {VCAS current mirror} 8000 750 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 900 0 0 {name=MN32 L=1.3 W=56.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 8020 870 0 0 {name=l306 sig_type=std_logic lab=PC}
+C {lab_pin.sym} 7980 900 0 0 {name=l307 sig_type=std_logic lab=VTAIL}
+C {lab_pin.sym} 8020 930 0 0 {name=l308 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 8020 900 0 0 {name=l309 sig_type=std_logic lab=VSS}
+T {0.93 of a folder tail} 8060 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8500 900 0 0 {name=MP26 L=1 W=240 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 8520 930 0 0 {name=l310 sig_type=std_logic lab=PC}
+C {lab_pin.sym} 8480 900 0 0 {name=l311 sig_type=std_logic lab=PC}
+C {lab_pin.sym} 8520 870 0 0 {name=l312 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 8520 900 0 0 {name=l313 sig_type=std_logic lab=VDD}
+T {diode for MP5 alone, as MP5} 8560 880 0 0 0.2 0.2 {}

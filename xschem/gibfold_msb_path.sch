@@ -90,13 +90,13 @@ C {lab_pin.sym} 2120 100 0 0 {name=l65 sig_type=std_logic lab=TH3}
 C {lab_pin.sym} 2080 130 0 0 {name=l66 sig_type=std_logic lab=VTAIL}
 C {lab_pin.sym} 2120 160 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 130 0 0 {name=l68 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MDP[15:0] L=4 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MDP[15:0] L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l69 sig_type=std_logic lab=OUTP,OUTP,OUTP,OUTP,VDD,VDD,VDD,VDD,VDD,VDD,VDD,VDD,VDD,VDD,VDD,VDD}
 C {lab_pin.sym} -20 400 0 0 {name=l70 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 20 430 0 0 {name=l71 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 20 400 0 0 {name=l72 sig_type=std_logic lab=VSS}
 T {division units as in the core} 60 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MDN[15:0] L=4 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MDN[15:0] L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l73 sig_type=std_logic lab=OUTN,OUTN,OUTN,OUTN,VDD,VDD,VDD,VDD,VDD,VDD,VDD,VDD,VDD,VDD,VDD,VDD}
 C {lab_pin.sym} 380 400 0 0 {name=l74 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 420 430 0 0 {name=l75 sig_type=std_logic lab=FN}

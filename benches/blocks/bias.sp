@@ -3,7 +3,7 @@ bias: bias lines, folder tail and fold range of gibfold_bias
 * bias.sp: bias cell with replica preamp, ladder and a test folder
 * ---------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/xschem/gibfold_ladder.spice
 .include ../../build/xschem/gibfold_preamp.spice
 .include ../../build/xschem/gibfold_bias.spice

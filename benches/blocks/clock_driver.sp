@@ -3,7 +3,7 @@ gibfold_clock_driver testbench
 * clock_driver.sp: delay, edges and current into 18 comparators
 * ---------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/xschem/gibfold_clock_driver.spice
 .include ../../build/xschem/gibfold_comparator.spice
 .include ../../build/xschem/gibfold_msb_comparator.spice

@@ -3,7 +3,7 @@ gibfold_comparator testbench
 * comparator.sp: decision time, kickback, offset and supply current
 * ---------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/xschem/gibfold_comparator.spice
 
 .param supply = 1.8

@@ -3,7 +3,7 @@ gibfold_msb_comparator testbench
 * msb_comparator.sp: decision time against the fine comparator, offset
 * ---------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/xschem/gibfold_msb_comparator.spice
 .include ../../build/xschem/gibfold_comparator.spice
 .include ../../build/xschem/gibfold_trimdac.spice

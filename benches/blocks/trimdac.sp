@@ -3,7 +3,7 @@ trimdac: codes, steps and output load of gibfold_trimdac on the three unit lines
 * trimdac.sp: one trim DAC on each VBT line of gibfold_bias
 * ---------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/xschem/gibfold_ladder.spice
 .include ../../build/xschem/gibfold_preamp.spice
 .include ../../build/xschem/gibfold_bias.spice
