@@ -76,7 +76,7 @@ C {lab_pin.sym} 3020 30 0 0 {name=l54 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 2980 0 0 0 {name=l55 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 3020 -30 0 0 {name=l56 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3020 0 0 0 {name=l57 sig_type=std_logic lab=VDD}
-T {VCAS diode current, 0.93 of a folder tail, W/L 240 for a small Vdsat under VCAS at ss_cold} 3060 -20 0 0 0.2 0.2 {}
+T {VCAS diode current, 0.93 of a folder tail, W/L 240 for a small Vdsat under VCAS} 3060 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=MP6 L=1 W=10.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 30 0 0 {name=l58 sig_type=std_logic lab=VCR}
 C {lab_pin.sym} 3480 0 0 0 {name=l59 sig_type=std_logic lab=VP}
@@ -89,12 +89,12 @@ C {lab_pin.sym} 3980 0 0 0 {name=l63 sig_type=std_logic lab=VP}
 C {lab_pin.sym} 4020 -30 0 0 {name=l64 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4020 0 0 0 {name=l65 sig_type=std_logic lab=VDD}
 T {2 uA} 4060 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 300 0 0 {name=MN6 L=1.3 W=56.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 300 0 0 {name=MN6 L=1.3 W=52.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 270 0 0 {name=l66 sig_type=std_logic lab=LV}
 C {lab_pin.sym} 2480 300 0 0 {name=l67 sig_type=std_logic lab=VTAIL}
 C {lab_pin.sym} 2520 330 0 0 {name=l68 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2520 300 0 0 {name=l69 sig_type=std_logic lab=VSS}
-T {takes the MP5 current back out of LV} 2560 280 0 0 0.2 0.2 {}
+T {takes most of the MP5 current back out of LV, the rest adds to the RM drop} 2560 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 300 0 0 {name=MN7 L=1.2 W=8.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 270 0 0 {name=l70 sig_type=std_logic lab=LR}
 C {lab_pin.sym} 2980 300 0 0 {name=l71 sig_type=std_logic lab=VN}

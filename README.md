@@ -2,21 +2,26 @@
 
 gibfold is a 6-bit, 100 MS/s folding and current-mode interpolating ADC for the
 baseband of a low-IF receiver, on SKY130 with 1.8 V devices, at transistor level.
-It converts a 1.0 V differential full scale (1 LSB is 15.625 mV) around a 1.2 V
-common mode. Clock, reference voltages and input come from outside.
+It converts a 1.0 V differential full scale (1 LSB is 15.625 mV) around a 1.3 V
+common mode, with VREFP and VREFN at 1.3 V +- 0.265625 V. Clock, reference
+voltages and input come from outside.
 
 Four folders of four alternately connected NMOS pairs fold the input by four.
 Their output currents are split by identical common-source division units and
 summed, so sixteen folded currents 1 LSB apart come out of one stage. Sixteen
 current comparators with a 5-bit trim DAC each give a cyclic code, two latched
 comparators give the MSB, and a SystemVerilog encoder turns both into the code.
+The preamplifier tails carry a current set by VREFP - VREFN across a resistor
+of the loads' kind, so their load drop equals the reference difference at
+every corner, and a range servo sets the folder tails so that the fold's
+full-switching range stays near 5.8 LSB.
 
 ## Block diagram
 
 ```
 INP,INN ─┬─> 20 preamps ──> core: 4 folders ──> 128 division units ──> 16 folded currents ──> 16 current comparators ─┐
          │        ^                     ^                                      ^ 16 trim DACs (TRIM pins)              │ C[15:0]
-VREFP,N ─┼─> ladder, 68 segments      bias: constant-gm core, range servo                                           v
+VREFP,N ─┼─> ladder, 68 segments      bias: preamp tail reference, range servo                                      v
          └─> 2 replica paths (preamp, pair, division node) ──> 2 MSB comparators ──> MSB_HI, MSB_LO ──> encoder ──> CODE[5:0]
 CLK ──> clock driver ──> 18 comparators, encoder
 ```
