@@ -121,11 +121,11 @@ VCAS, the LV followers and VBC were fed from the constant-gm core, while the
 tails follow the servo, which sets them about 1.8 times higher at ss_cold.
 At ss_cold the comparator's input mirror was 0.13 V into triode and the
 folder pairs about 25 mV. The VCAS diodes now carry a copy of the servo-set
-tail at the division units' density (MP5 from PT), followers at the folder
-pair's density place LVS at a pair's source, and a copy of the preamp
-reference current through RM sets LV a fixed 0.38 V above it, because a
-current proportional to 1/R through a resistor of the same kind gives a
-drop that no corner moves. VBC is fed from a tail copy (MN9).
+tail at the division units' density, followers at the folder pair's density
+place LVS at a pair's source, and RM sets LV about 0.3 V above it. RM
+carries a copy of the preamp reference current, whose drop across a
+resistor of the same kind no corner moves, and the part of the VCAS diode
+current that MN6 does not take back. VBC is fed from a tail copy (MN9).
 
 1.12 The comparator's input cascode did not fit at 85 C
 --------------------------------------------------------
@@ -234,6 +234,36 @@ resistors add about 2 % through their 0.3 % mismatch.
 Attempt 3. Four replica preamps in parallel, half-current preamps (the
 same gain and offset at half the power): folder tail 2.90 %, trim line
 2.64 %, preamp tail 1.33 %. All three rows are met.
+
+2.3 Saturation margin
+---------------------
+
+The project's headroom row holds the least saturation margin at 50 mV or
+more at every corner and temperature. The chain from VDD to VSS (comparator
+mirror, division unit, folder pair, folder tail) has least room at ss_cold
+and -40 C, where the servo sets the folder tail to 215 uA (128 uA at tt,
+27 C) to hold the fold range, so the margin is shared there between the
+folder pairs and the division units by the LV level. Each attempt below is
+a trim bench run at ss_cold and -40 C.
+
+Attempt 1. RM of L = 45 um, VCAS diodes fed from PT: pairs 26 mV, division
+units 83 mV.
+
+Attempt 2. Division units and the VCAS diodes at W = 16 um, six VCAS diode
+units fed by MP5 at W = 240, L = 1 um, RM of L = 49 to 52 um: pairs 35 to
+37 mV, division units 77 to 79 mV. RM moved the split far less than its
+drop, because LV also takes the difference of the MP5 and MN6 currents and
+MP5 sits 0.2 V under VDD at this corner.
+
+Attempt 3. MP5 at W = 480, L = 0.5 um, so that it stays saturated: pairs
+-15 mV, division units 134 mV. The stronger MP5 still delivered 12 % less
+than MN6 takes, and that difference, 25 uA, came out of RM's current.
+
+Attempt 4. MP5 back at W = 240, L = 1 um, MN6 narrowed from 56.25 to
+52 um so that RM carries the reference copy and a part of the diode
+current: pairs 66 mV, division units 46 mV, and at tt and -40 C pairs
+78 mV, division units 125 mV. MN6 at 52.7 um shares the ss_cold margin
+between the two.
 
 3. Run lengths
 ==============
