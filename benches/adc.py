@@ -4,7 +4,9 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import json
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -13,67 +15,144 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from gibfold import search  # noqa: E402
+from gibfold.power import window_power  # noqa: E402
+from gibfold.ramp import crossing_level, curve_value, mean_curves, trip_levels  # noqa: E402
+from gibfold.records import read_table, sample  # noqa: E402
+from gibfold.skew import path_delay  # noqa: E402
 from gibfold.sndr import sndr_db  # noqa: E402
-from gibfold.transitions import ideal_level  # noqa: E402
+from gibfold.transitions import COMPARATORS, MSB_HI_TRANSITION, comparator_of, fold_index, ideal_level  # noqa: E402
 from gibfold.trim import crossings_of, fit_trim  # noqa: E402
-from gibfold.trip import trip_points  # noqa: E402
+from gibfold.vcd import read_vcd, word_at  # noqa: E402
 
 # ---------------------------------------------------------------------------
-# Run plan
+# Converter and signal
 # ---------------------------------------------------------------------------
 
-LSB = 15.625e-3
-VCM = 1.2
-PERIOD = 10e-9
-FIRST_EDGE = 5e-9
-RESET_CYCLES = 3
-RAMP_FROM, RAMP_TO, RAMP_STEP = -35.0, 35.0, 0.4
-RAMP_CYCLES = int(round((RAMP_TO - RAMP_FROM) / RAMP_STEP))
-TRIM_SETTLE_CYCLES = 6
-SINE_CYCLES = 7
-SAMPLES = 64
-LATENCY_CYCLES = 6
-AMPLITUDE = 0.5 * 10 ** (-1 / 20)
-FREQUENCY = SINE_CYCLES / SAMPLES / PERIOD
-START_CODE = 16
-TRIM_STEP_LSB = 0.2
-TRIM_POLARITY = -1
+LSB             = 15.625e-3
+VCM             = 1.3
+PERIOD          = 10e-9
+SINE_CYCLES     = 7
+SAMPLES         = 64
+AMPLITUDE       = 0.5 * 10 ** (-1 / 20)
+FREQUENCY       = SINE_CYCLES / SAMPLES / PERIOD
+START_CODE      = 16
+TRIM_STEP_LSB   = 0.2
+TRIM_POLARITY   = -1
 
-RAMP_START = FIRST_EDGE + RESET_CYCLES * PERIOD
-RAMP_END = RAMP_START + RAMP_CYCLES * PERIOD
-STOP = RAMP_END + 2 * PERIOD
+# ---------------------------------------------------------------------------
+# Search process: clock-low ramps, then the clocked search
+# ---------------------------------------------------------------------------
+
+RAMP_LIMIT      = 35.0
+RAMP_RATE       = 0.1e9
+MOVE_RATE       = 2e9
+HOLD            = 15e-9
+SKEW_LEVEL      = ideal_level(MSB_HI_TRANSITION)
+SKEW_SPAN       = 4.0
+SKEW_STEP       = 50e-12
+SKEW_SETTLE     = 6e-9
+# The sine's slew in LSB/s where it passes transition 40
+SKEW_RATE       = 2 * np.pi * FREQUENCY * np.sqrt((AMPLITUDE / LSB) ** 2 - SKEW_LEVEL ** 2)
+SEARCH_LEAD     = 8e-9
+READ_DELAY      = 3e-9
+SEARCH_CYCLES   = 160
+GRID            = np.arange(-RAMP_LIMIT + 0.5, RAMP_LIMIT - 0.5 + 1e-9, 0.01)
+SEARCHED        = {comparator_of(j): j for j in range(24, 40)}
+RAMP_MAX_STEP   = 5e-9
+
+
+def ramp_plan():
+    """Knots (time, level in LSB) of the clock-low input and the named windows between them."""
+    knots, windows = [(0.0, 0.0), (2 * HOLD, 0.0)], {}
+
+    def go(level, rate, hold=HOLD, name=None, step=None):
+        time, last = knots[-1]
+        arrive = time + abs(level - last) / rate
+        if step:
+            # Knots every step force time points through the pass and the delay after it
+            for moment in np.arange(time + step, arrive + SKEW_SETTLE, step):
+                if abs(moment - arrive) > step / 4:
+                    knots.append((moment, last + (level - last) * min((moment - time) / (arrive - time), 1)))
+        knots.append((arrive, level))
+        if hold:
+            knots.append((arrive + hold, level))
+        knots.sort()
+        if name:
+            windows[name] = (time, arrive + hold)
+
+    go(SKEW_LEVEL - SKEW_SPAN, MOVE_RATE)
+    go(SKEW_LEVEL + SKEW_SPAN, SKEW_RATE, name="skew_up", step=SKEW_STEP)
+    go(SKEW_LEVEL - SKEW_SPAN, SKEW_RATE, name="skew_down", step=SKEW_STEP)
+    go(-RAMP_LIMIT, MOVE_RATE)
+    go(RAMP_LIMIT, RAMP_RATE, hold=0, name="up")
+    go(-RAMP_LIMIT, RAMP_RATE, hold=0, name="down")
+    go(0.0, MOVE_RATE)
+    return knots, windows
+
+
+KNOTS, WINDOWS  = ramp_plan()
+RAMP_END        = np.ceil(KNOTS[-1][0] / 1e-9 + 1) * 1e-9
+FIRST_EDGE      = np.ceil((RAMP_END + SEARCH_LEAD) / 1e-9) * 1e-9
+SEARCH_END      = FIRST_EDGE + (SEARCH_CYCLES + 1) * PERIOD
+
+# ---------------------------------------------------------------------------
+# Sine process
+# ---------------------------------------------------------------------------
+
+SINE_FIRST_EDGE = 5e-9
+RESET_CYCLES    = 3
+ENCODER_DELAY   = 2
 # The sine starts 1.3 ns off the clock grid so that no sample lands on mid-scale.
 # Its own phase stays zero, because ngspice holds VA sin(phase) before the delay.
-SINE_START = STOP + TRIM_SETTLE_CYCLES * PERIOD + 1.3e-9
-SINE_END = SINE_START + (LATENCY_CYCLES + SAMPLES + 1) * PERIOD
+SINE_START      = SINE_FIRST_EDGE + RESET_CYCLES * PERIOD + 1.3e-9
+FIRST_SAMPLE    = int(np.ceil((SINE_START - SINE_FIRST_EDGE) / PERIOD)) + 1
+RESET_RELEASE   = SINE_FIRST_EDGE + 1.5 * PERIOD
+SINE_END        = SINE_FIRST_EDGE + (FIRST_SAMPLE + SAMPLES + ENCODER_DELAY) * PERIOD
+
+# ---------------------------------------------------------------------------
+# Netlist
+# ---------------------------------------------------------------------------
 
 CELLS = ["gibfold_ladder", "gibfold_bias", "gibfold_preamp", "gibfold_core", "gibfold_msb_path",
          "gibfold_trimdac", "gibfold_comparator", "gibfold_msb_comparator", "gibfold_clock_driver"]
 LEVELS = ["gibfold_frontend", "gibfold_slice", "gibfold_analog"]
 ENCODER = ROOT / "build" / "rtl" / "gibfold_encoder_cosim.vvp"
 
+BITS = [f"c{k}" for k in range(COMPARATORS)]
+CODE_BITS = [f"q{bit}" for bit in reversed(range(6))]
+INPUT_NODES = [f"xadc.s{k}{side}" for k in range(COMPARATORS) for side in "pn"]
+LATCH_NODES = ["xadc.xslice6.xcomp.latchp", "xadc.xslice6.xcomp.latchn",
+               "xadc.xmsbhi.latchp", "xadc.xmsbhi.latchn"]
+IDENTITY_NODES = (["xadc.xfront.vbn", "xadc.xfront.vtail", "xadc.xfront.vcas", "xadc.xfront.repp",
+                   "xadc.xfront.repn", "xadc.vbt0", "xadc.vbt1", "xadc.vbt2", "xadc.vbc"]
+                  + [f"xadc.xfront.pre{k}{side}" for k in range(COMPARATORS) for side in "pn"])
+IDENTITY_LIMIT = 1e-6
+SOLVER = "option klu"
+TRIM_SWITCH = 1e-9
 
-def edge(cycle):
-    return FIRST_EDGE + cycle * PERIOD
+# Encoder pin loads, sky130_fd_sc_hd__dfrtn_1: 18 capture and 6 output flip-flops
+D_PIN_F         = 2.0e-15
+CLOCK_PIN_F     = 1.8e-15
+FLIP_FLOPS      = 24
 
 
-# ---------------------------------------------------------------------------
-# Deck
-# ---------------------------------------------------------------------------
-
-def ramp_source(sign):
-    """Half of the differential trim ramp, then back to zero for the sine."""
-    low, high = sign * RAMP_FROM * LSB / 2, sign * RAMP_TO * LSB / 2
-    return f"PWL(0 {low:.6g} {RAMP_START:.6g} {low:.6g} {RAMP_END:.6g} {high:.6g} {RAMP_END + PERIOD:.6g} 0)"
+def code_bits(code):
+    return [(code >> bit) & 1 for bit in range(5)]
 
 
-def deck(folder, header, netlist, vdd):
-    trims = " ".join(f"trim{n}" for n in range(80))
-    bits = " ".join(f"c{k}" for k in range(16))
-    logic = " ".join(f"d{k}" for k in reversed(range(16)))
-    start_bits = [(START_CODE >> (n % 5)) & 1 for n in range(80)]
-    lines = [
-        "adc: trim search and coherent sine through gibfold_analog and the encoder",
+def converter(header, netlist, vdd, first_edge, knots, amplitude, codes):
+    """Analog deck of both processes, equal element for element so that both draw the same
+    mismatch and solve the same operating point. Only source values differ, and none at t = 0."""
+    trims = " ".join(f"trim{n}" for n in range(5 * COMPARATORS))
+    switch = TRIM_SWITCH
+    pins = []
+    for k in range(COMPARATORS):
+        for bit in range(5):
+            start, final = vdd * code_bits(START_CODE)[bit], vdd * code_bits(codes[k])[bit]
+            pins.append(f"vtrim{5 * k + bit} trim{5 * k + bit} 0 "
+                        f"PWL(0 {start} {switch:.6g} {start} {switch + 100e-12:.6g} {final})")
+    return [
         f'.include "{header}"',
         f'.include "{netlist}"',
         *(f'.include "{ROOT / "spice" / level}.spice"' for level in LEVELS),
@@ -85,53 +164,116 @@ def deck(folder, header, netlist, vdd):
         f"vrefn refn_source 0 {VCM - 17 * LSB}",
         "rrefp refp_source vrefp 10",
         "rrefn refn_source vrefn 10",
-        f"vclk clk_source 0 PULSE(0 {vdd} {FIRST_EDGE - 50e-12:.6g} 100p 100p {PERIOD / 2 - 100e-12:.6g} {PERIOD:.6g})",
+        f"vclk clk_source 0 PULSE(0 {vdd} {first_edge - 50e-12:.6g} 100p 100p {PERIOD / 2 - 100e-12:.6g} {PERIOD:.6g})",
         "rclk clk_source clk 50",
+        f"vreset reset 0 PWL(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 100e-12:.6g} {vdd})",
         "",
-        "* Balanced input: common mode, trim ramp, then the sine, 50 ohm each side",
+        "* Balanced input, 50 ohm each side: clock-low ramp, search level and sine",
         f"vcmp inp_cm 0 {VCM}",
-        f"vrampp inp_ramp inp_cm {ramp_source(1)}",
-        f"vsinp inp_source inp_ramp SIN(0 {AMPLITUDE / 2:.6g} {FREQUENCY:.6g} {SINE_START:.6g} 0 0)",
+        f"vrampp inp_ramp inp_cm {pwl(knots, LSB / 2)}",
+        f"esearchp inp_search inp_ramp level_slewed 0 {LSB / 2:.6g}",
+        f"vsinp inp_source inp_search SIN(0 {amplitude / 2:.6g} {FREQUENCY:.6g} {SINE_START:.6g} 0 0)",
         "rinp inp_source inp 50",
         f"vcmn inn_cm 0 {VCM}",
-        f"vrampn inn_ramp inn_cm {ramp_source(-1)}",
-        f"vsinn inn_source inn_ramp SIN(0 {-AMPLITUDE / 2:.6g} {FREQUENCY:.6g} {SINE_START:.6g} 0 0)",
+        f"vrampn inn_ramp inn_cm {pwl(knots, -LSB / 2)}",
+        f"esearchn inn_search inn_ramp level_slewed 0 {-LSB / 2:.6g}",
+        f"vsinn inn_source inn_search SIN(0 {-amplitude / 2:.6g} {FREQUENCY:.6g} {SINE_START:.6g} 0 0)",
         "rinn inn_source inn 50",
+        "vlevel level 0 0",
+        "rlevel level level_slewed 1k",
+        "clevel level_slewed 0 0.2p",
         "",
-        "* Trim pins, every comparator at the start code",
-        *(f"vtrim{n} trim{n} 0 {vdd * start_bits[n]}" for n in range(80)),
+        "* Trim pins, every comparator at the start code at t = 0",
+        *pins,
         "",
         "* Converter",
-        f"xadc vdd 0 inp inn vrefp vrefn clk {trims} {bits} msb_hi msb_lo clk_buf gibfold_analog",
+        f"xadc vdd 0 inp inn vrefp vrefn clk {trims} {' '.join(BITS)} msb_hi msb_lo clk_buf gibfold_analog",
         "",
+        "* Encoder inputs and clock pins",
+        *(f"cload{k} c{k} 0 {D_PIN_F:.3g}" for k in range(COMPARATORS)),
+        f"cloadhi msb_hi 0 {D_PIN_F:.3g}",
+        f"cloadlo msb_lo 0 {D_PIN_F:.3g}",
+        f"cloadclk clk_buf 0 {FLIP_FLOPS * CLOCK_PIN_F:.3g}",
+        "",
+    ]
+
+
+def pwl(knots, scale):
+    return "PWL(" + " ".join(f"{time:.6g} {level * scale:.6g}" for time, level in knots) + ")"
+
+
+def search_deck(folder, header, netlist, vdd):
+    """Clock-low ramps, then one clocked probe a cycle, each chosen by this script between cycles."""
+    reads = "\n".join(f"  let b{k} = c{k}[last]" for k in range(COMPARATORS))
+    echo = " ".join(f"$&b{k}" for k in range(COMPARATORS))
+    step = f"shell {sys.executable} {Path(__file__).resolve()} --search {folder}"
+    lines = [
+        "adc search: clock-low ramps and clocked trip search through gibfold_analog",
+        *converter(header, netlist, vdd, FIRST_EDGE, KNOTS, 0.0, [START_CODE] * COMPARATORS),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=8",
+        SOLVER,
+        f"save inp inn {' '.join(BITS)} {' '.join(INPUT_NODES)} {' '.join(LATCH_NODES)} {' '.join(IDENTITY_NODES)}",
+        f"stop when time = {RAMP_END:.6g}",
+        f"tran 20p {SEARCH_END:.6g} 0 {RAMP_MAX_STEP:.6g}",
+        f"wrdata identity.txt {' '.join(IDENTITY_NODES)}",
+        f"wrdata ramp.txt inp inn {' '.join(INPUT_NODES)} {' '.join(LATCH_NODES)}",
+        step,
+        "source search.cmd",
+        # The loop sets each stop itself: ngspice ignores a stop that a sourced script sets.
+        "let cycle = 0",
+        f"while cycle < {SEARCH_CYCLES}",
+        "  if searching = 0",
+        "    break",
+        "  end",
+        "  stop when time = $&tnext",
+        "  resume",
+        "  let last = length(time) - 1",
+        "  let now = time[last]",
+        reads,
+        f"  echo $&now {echo} > decision.txt",
+        "  " + step,
+        "  source search.cmd",
+        "  let cycle = cycle + 1",
+        "end",
+        f"wrdata search.txt inp inn {' '.join(BITS)}",
+        "rusage time totiter accept",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def sine_deck(folder, header, netlist, vdd, codes):
+    """The sine with the trim codes set at 1 ns, and the encoder's codes dumped as VCD."""
+    logic = " ".join(f"d{k}" for k in reversed(range(COMPARATORS)))
+    lines = [
+        "adc sine: coherent sine through gibfold_analog and the encoder",
+        *converter(header, netlist, vdd, SINE_FIRST_EDGE, [(0.0, 0.0), (SINE_END, 0.0)], AMPLITUDE, codes),
         "* Encoder in d_cosim, bridges at 10 ps because XSPICE defaults to 1 ns",
-        f"vreset reset 0 PWL(0 0 {edge(1):.6g} 0 {edge(1) + 100e-12:.6g} {vdd})",
         # One threshold: a level between two leaves the bridge unknown, and a 1-X-0 clock edge
         # then clocks the encoder twice.
         f".model to_logic adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=10p fall_delay=10p",
-        ".model to_analog dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p",
         '.model encoder d_cosim simulation="ivlng" delay=10p sim_args=["encoder.vvp"]',
-        f"abridge [clk_buf reset msb_hi msb_lo {' '.join(f'c{k}' for k in reversed(range(16)))}]",
+        f"abridge [clk_buf reset msb_hi msb_lo {' '.join(reversed(BITS))}]",
         f"+ [dclk dreset dhi dlo {logic}] to_logic",
         f"aencoder [dclk dreset dhi dlo {logic}] [q5 q4 q3 q2 q1 q0] encoder",
-        "adac [q5 q4 q3 q2 q1 q0] [code5 code4 code3 code2 code1 code0] to_analog",
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=8",
-        f"save {bits} msb_hi msb_lo code0 code1 code2 code3 code4 code5 inp inn vdd vrefp vrefn",
-        "+ xadc.s6p xadc.s6n xadc.hip xadc.hin vdd#branch vrefp#branch vrefn#branch",
-        f"stop when time = {STOP:.6g}",
+        SOLVER,
+        f"save vdd vrefp vrefn vdd#branch vrefp#branch vrefn#branch {' '.join(IDENTITY_NODES)}",
         f"tran 100p {SINE_END:.6g} 0 500p",
-        f"wrdata ramp.txt {bits}",
-        f"shell {sys.executable} {Path(__file__).resolve()} --trim {folder}",
-        "source trim.cmd",
-        "resume",
-        f"wrdata sine.txt code0 code1 code2 code3 code4 code5 msb_hi msb_lo {bits}",
-        "wrdata power.txt vdd vrefp vrefn i(vdd) i(vrefp) i(vrefn)",
-        "wrdata skew.txt inp inn xadc.s6p xadc.s6n xadc.hip xadc.hin",
+        f"wrdata identity.txt {' '.join(IDENTITY_NODES)}",
+        f"eprvcd dclk {' '.join(CODE_BITS)} > codes.vcd",
+        "wrdata power.txt vdd vrefp vrefn vdd#branch vrefp#branch vrefn#branch",
+        "rusage time totiter accept",
         ".endc",
         ".end",
     ]
@@ -139,100 +281,151 @@ def deck(folder, header, netlist, vdd):
 
 
 # ---------------------------------------------------------------------------
-# Waveforms
+# Clock-low ramp
 # ---------------------------------------------------------------------------
 
-def table(path, columns):
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != columns + 1 or data.shape[0] < 2:
-        raise ValueError(f"{path}: expected time and {columns} columns, got shape {data.shape}")
-    return data[:, 0], data[:, 1:]
+def ramp_record(folder):
+    names = ["inp", "inn", *INPUT_NODES, *LATCH_NODES]
+    time, data = read_table(folder / "ramp.txt", names, start=0.0, stop=RAMP_END)
+    level = (data[:, 0] - data[:, 1]) / LSB
+    inputs = data[:, 2:2 + 2 * COMPARATORS]
+    differential = inputs[:, 0::2] - inputs[:, 1::2]
+    latches = data[:, 2 + 2 * COMPARATORS:]
+    return time, level, differential, latches
 
 
-def sampled(time, values, when):
-    return np.stack([np.interp(when, time, column) for column in values.T], axis=1)
-
-
-# ---------------------------------------------------------------------------
-# Trim search, run by ngspice between the ramp and the sine
-# ---------------------------------------------------------------------------
-
-def trim_search(folder, vdd):
-    time, bits = table(folder / "ramp.txt", 16)
-    cycles = np.arange(RAMP_CYCLES + 1)
-    levels = RAMP_FROM + cycles * RAMP_STEP
-    read = sampled(time, bits, edge(RESET_CYCLES + cycles) + 0.8 * PERIOD) > vdd / 2
-    trips = trip_points(levels, read.astype(int))
-    for transition in (-1, 0):
-        try:
-            trips.update(trip_points(levels, read.astype(int), transitions=(transition,)))
-        except ValueError:
-            pass
-
-    codes, untrimmed, residual = [], [], []
-    for comparator in range(16):
-        errors = {j: trips[j] - ideal_level(j) for j in crossings_of(comparator) if j in trips}
-        code, left = fit_trim(errors, comparator, START_CODE, TRIM_STEP_LSB, TRIM_POLARITY)
-        codes.append(code)
-        untrimmed += [abs(errors[j]) for j in errors if j >= 1]
-        residual += [abs(left[j]) for j in left if j >= 1]
-
-    lines = ["*ng_script"]
-    for comparator, code in enumerate(codes):
-        for bit in range(5):
-            lines.append(f"alter vtrim{5 * comparator + bit} dc = {vdd * ((code >> bit) & 1)}")
-    (folder / "trim.cmd").write_text("\n".join(lines) + "\n")
-    (folder / "trim.txt").write_text(
-        "trim codes: " + " ".join(map(str, codes)) + "\n"
-        f"threshold_error_untrimmed_lsb = {max(untrimmed):.4f}\n"
-        f"threshold_error_trimmed_predicted_lsb = {max(residual):.4f}\n"
-        f"trim_crossings_found = {len(trips)}\n")
-
-
-# ---------------------------------------------------------------------------
-# Figures of the sine
-# ---------------------------------------------------------------------------
-
-def sine_codes(folder):
-    time, data = table(folder / "sine.txt", 24)
-    first = int(np.ceil((SINE_START - FIRST_EDGE) / PERIOD)) + LATENCY_CYCLES
-    when = edge(first + np.arange(SAMPLES)) + 0.2 * PERIOD
-    bits = sampled(time, data[:, :6], when) > 0.5
-    return (bits * (1 << np.arange(6))).sum(axis=1)
-
-
-def power_mw(folder):
-    time, data = table(folder / "power.txt", 6)
-    window = (time >= SINE_START) & (time <= SINE_START + SAMPLES * PERIOD)
-    if window.sum() < 2:
-        raise ValueError("power.txt does not cover the sine window")
-    delivered = -(data[:, 0] * data[:, 3] + data[:, 1] * data[:, 4] + data[:, 2] * data[:, 5])
-    return np.trapezoid(delivered[window], time[window]) / (time[window][-1] - time[window][0]) * 1e3
-
-
-def crossing_times(time, signal):
-    change = np.nonzero(np.diff(np.sign(signal)) != 0)[0]
-    return time[change] - signal[change] * (time[change + 1] - time[change]) / (signal[change + 1] - signal[change])
+def ramp_curves(folder):
+    time, level, differential, _ = ramp_record(folder)
+    return mean_curves(time, level, differential, WINDOWS["up"], WINDOWS["down"], GRID)
 
 
 def skew_ns(folder):
-    """Fine (slice 6) minus coarse (MSB_HI path) crossing time at transition 40, over rising and falling passes."""
-    time, data = table(folder / "skew.txt", 6)
-    keep = time >= SINE_START
-    time, data = time[keep], data[keep]
-    level = (data[:, 0] - data[:, 1]) / LSB - ideal_level(40)
-    passes = crossing_times(time, level)
-    fine = crossing_times(time, data[:, 2] - data[:, 3])
-    coarse = crossing_times(time, data[:, 4] - data[:, 5])
-    gaps = []
-    for moment in passes:
-        near_fine = fine[np.abs(fine - moment) < 4e-9]
-        near_coarse = coarse[np.abs(coarse - moment) < 4e-9]
-        if near_fine.size and near_coarse.size:
-            gaps.append(near_fine[np.argmin(np.abs(near_fine - moment))] - near_coarse[np.argmin(np.abs(near_coarse - moment))])
-    if len(gaps) < 2:
-        raise ValueError("the sine passed transition 40 with too few crossings on both paths")
-    return float(np.mean(gaps)) * 1e9
+    """Fine (slice 6) minus coarse (MSB_HI) latch delay at transition 40."""
+    time, level, _, latches = ramp_record(folder)
+    fine = path_delay(time, level, SKEW_LEVEL, latches[:, 0] - latches[:, 1], WINDOWS["skew_up"], WINDOWS["skew_down"])
+    coarse = path_delay(time, level, SKEW_LEVEL, latches[:, 2] - latches[:, 3], WINDOWS["skew_up"], WINDOWS["skew_down"])
+    return (fine - coarse) * 1e9
+
+
+# ---------------------------------------------------------------------------
+# Clocked search, one step a cycle, run by ngspice
+# ---------------------------------------------------------------------------
+
+def rising(transition):
+    """Whether C[k] goes to 1 as the input rises through this crossing."""
+    return fold_index(transition) % 2 == 0
+
+
+def plan_search(folder):
+    curves = ramp_curves(folder)
+    predictions = {k: crossing_level(GRID, curves[:, k], 0.0, ideal_level(j)) for k, j in SEARCHED.items()}
+    return search.start(predictions, {k: rising(j) for k, j in SEARCHED.items()})
+
+
+def read_decision(path, when, vdd):
+    fields = Path(path).read_text().split()
+    if len(fields) != 1 + COMPARATORS:
+        raise ValueError(f"{path}: expected the time and {COMPARATORS} bits, got {len(fields)} fields")
+    values = np.array(fields, dtype=float)
+    if abs(values[0] - when) > 50e-12:
+        raise ValueError(f"{path}: decision read at {values[0]:.6g} s, expected {when:.6g} s")
+    bits = values[1:]
+    if np.any((bits > 0.2 * vdd) & (bits < 0.8 * vdd)):
+        raise ValueError(f"{path}: comparator outputs between logic levels: {bits}")
+    return (bits > vdd / 2).astype(int)
+
+
+def search_step(folder, vdd):
+    state_path = folder / "search.json"
+    if state_path.exists():
+        state = json.loads(state_path.read_text())
+        comparator = state["pending"][0]
+        bits = read_decision(folder / "decision.txt", state["read"], vdd)
+        search.record(state, int(bits[comparator]))
+        state["cycle"] += 1
+    else:
+        state = plan_search(folder)
+        state["cycle"] = 0
+
+    probe = search.next_probe(state)
+    state["read"] = FIRST_EDGE + state["cycle"] * PERIOD + READ_DELAY
+    state_path.write_text(json.dumps(state))
+    if probe is None:
+        commands = ["let searching = 0"]
+    else:
+        commands = [f"alter vlevel dc = {probe[1]:.6f}", "let searching = 1", f"let tnext = {state['read']:.12g}"]
+    (folder / "search.cmd").write_text("*ng_script\n" + "\n".join(commands) + "\n")
+
+
+def search_levels(folder, vdd):
+    """Trip levels of the searched crossings, checked against the run's own record."""
+    state = json.loads((folder / "search.json").read_text())
+    if state["pending"] is not None:
+        raise ValueError("the search stopped with a probe pending; it ran out of cycles")
+    log = state["log"]
+    reads = FIRST_EDGE + np.arange(len(log)) * PERIOD + READ_DELAY
+    time, data = read_table(folder / "search.txt", ["inp", "inn", *BITS], stop=reads[-1] if log else None)
+    bits = sample(time, data[:, 2:], reads) > vdd / 2
+    for cycle, (comparator, level, bit) in enumerate(log):
+        if bits[cycle, comparator] != bit:
+            raise ValueError(f"cycle {cycle}: the search logged bit {bit} of comparator {comparator}, "
+                             f"the record holds {int(bits[cycle, comparator])}")
+    found, failed = search.results(state)
+    return found, failed, len(log)
+
+
+# ---------------------------------------------------------------------------
+# Trim codes
+# ---------------------------------------------------------------------------
+
+def trim_codes(curves, found):
+    """Trim codes and trip levels of every comparator from its searched trip level."""
+    thresholds = [curve_value(GRID, curves[:, k], found[k]) if k in found else np.nan for k in range(COMPARATORS)]
+    trips, missing = trip_levels(GRID, curves, thresholds)
+    codes, untrimmed, residual = [], [], []
+    for k in range(COMPARATORS):
+        errors = {j: trips[j] - ideal_level(j) for j in crossings_of(k) if j in trips}
+        code, left = fit_trim(errors, k, START_CODE, TRIM_STEP_LSB, TRIM_POLARITY)
+        codes.append(code)
+        untrimmed += [abs(errors[j]) for j in errors if j >= 1]
+        residual += [abs(left[j]) for j in left if j >= 1]
+    return codes, max(untrimmed), max(residual), trips, missing
+
+
+# ---------------------------------------------------------------------------
+# Sine, power and identity
+# ---------------------------------------------------------------------------
+
+def sine_codes(folder):
+    """Output codes of the 64 samples, each read 2.2 periods after its edge."""
+    reads = SINE_FIRST_EDGE + (FIRST_SAMPLE + ENCODER_DELAY + np.arange(SAMPLES)) * PERIOD + 0.2 * PERIOD
+    return word_at(read_vcd(folder / "codes.vcd"), CODE_BITS, reads, "dclk")
+
+
+def sine_window():
+    start = SINE_FIRST_EDGE + FIRST_SAMPLE * PERIOD
+    return start, start + SAMPLES * PERIOD
+
+
+def power_mw(folder):
+    start, stop = sine_window()
+    names = ["vdd", "vrefp", "vrefn", "vdd#branch", "vrefp#branch", "vrefn#branch"]
+    time, data = read_table(folder / "power.txt", names, stop=stop)
+    # ngspice's branch current flows into the source's positive pin
+    total = sum(window_power(time, data[:, n], -data[:, n + 3], start, stop) for n in range(3))
+    return total * 1e3
+
+
+def operating_point(path):
+    time, data = read_table(path, IDENTITY_NODES, start=0.0)
+    if time[0] != 0.0:
+        raise ValueError(f"{path}: the first point is at {time[0]:.4g} s, not at the operating point")
+    return data[0]
+
+
+def mismatch_identity_uv(folder):
+    return float(np.max(np.abs(operating_point(folder / "search" / "identity.txt")
+                               - operating_point(folder / "sine" / "identity.txt")))) * 1e6
 
 
 # ---------------------------------------------------------------------------
@@ -249,44 +442,86 @@ def prepare(folder):
     if not netlist:
         netlist = folder / "cells.spice"
         netlist.write_text("".join((ROOT / "build" / "xschem" / f"{cell}.spice").read_text() for cell in CELLS))
-    return Path(header), Path(netlist)
+    return Path(header).resolve(), Path(netlist).resolve()
+
+
+def simulate(folder, deck, required):
+    """One ngspice process in its own folder, with its CPU seconds."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.iterdir():
+        if old.is_file() or old.is_symlink():
+            old.unlink()
+    (folder / "deck.sp").write_text(deck)
+    # ngspice's own start-up file, in its default mode: the HSPICE compatibility that the
+    # sign-off tool sets for its decks made each iteration of this circuit about 60 % slower.
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
+    (folder / "encoder.vvp").symlink_to(ENCODER)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / "ngspice.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    lost = [name for name in required if not (folder / name).exists()]
+    if done.returncode != 0 or "Error" in text or lost:
+        sys.exit(f"adc: the simulation in {folder} failed (exit {done.returncode}, missing {lost}); "
+                 f"see {folder / 'ngspice.log'}")
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--trim", type=Path, help="run the trim search on the ramp in this folder")
+    parser.add_argument("--search", type=Path, help="take one step of the clocked search in this folder")
     args = parser.parse_args()
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    if args.trim:
-        trim_search(args.trim, vdd)
+    if args.search:
+        search_step(args.search, vdd)
         return
 
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "adc")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if not ENCODER.exists():
         sys.exit(f"adc: {ENCODER} is missing; run make first")
-    link = folder / "encoder.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(ENCODER)
-
     header, netlist = prepare(folder)
-    (folder / "adc.sp").write_text(deck(folder, header, netlist, vdd))
-    # ngspice's own start-up file, in its default mode: the HSPICE compatibility that the
-    # sign-off tool sets for its decks made each iteration of this circuit about 60 % slower.
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder)}
-    with open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    if done.returncode != 0 or "Error" in text or not (folder / "trim.cmd").exists() or not (folder / "skew.txt").exists():
-        sys.exit(f"adc: the simulation failed; see {folder / 'ngspice.log'}")
 
-    codes = sine_codes(folder)
-    print((folder / "trim.txt").read_text(), end="")
-    print("sine codes: " + " ".join(map(str, codes)))
-    print(f"sndr_db = {sndr_db(codes, SINE_CYCLES, SAMPLES):.3f}")
-    print(f"power_mw = {power_mw(folder):.3f}")
-    print(f"skew_ns = {skew_ns(folder):.3f}")
+    # Trim search
+    searching = folder / "search"
+    cpu_search = simulate(searching, search_deck(searching, header, netlist, vdd),
+                          ["identity.txt", "ramp.txt", "search.txt", "search.json"])
+    curves = ramp_curves(searching)
+    found, failed, cycles = search_levels(searching, vdd)
+    if failed:
+        sys.exit(f"adc: the clocked search found no trip level for comparators {failed}")
+    codes, untrimmed, residual, trips, missing = trim_codes(curves, found)
+    skew = skew_ns(searching)
+
+    # Sine with the trim codes from the start
+    sine = folder / "sine"
+    cpu_sine = simulate(sine, sine_deck(sine, header, netlist, vdd, codes),
+                        ["identity.txt", "codes.vcd", "power.txt"])
+    identity = mismatch_identity_uv(folder)
+    samples = sine_codes(sine)
+
+    print("trim codes: " + " ".join(map(str, codes)))
+    print(f"threshold_error_untrimmed_lsb = {untrimmed:.4f}")
+    print(f"threshold_error_trimmed_predicted_lsb = {residual:.4f}")
+    print(f"trim_crossings_found = {len(trips)}")
+    if missing:
+        print("crossings not found: " + " ".join(map(str, missing)))
+    print(f"search cycles: {cycles}")
+    print("sine codes: " + " ".join(map(str, samples)))
+
+    # SNDR without noise; the noise estimate from .noise is folded in here
+    print(f"sndr_db = {sndr_db(samples, SINE_CYCLES, SAMPLES):.3f}")
+
+    print(f"power_mw = {power_mw(sine):.3f}")
+    print(f"skew_ns = {skew:.3f}")
+    print(f"mismatch_identity_uv = {identity:.3f}")
+    print(f"CPU minutes: search {cpu_search / 60:.2f}, sine {cpu_sine / 60:.2f}, "
+          f"total {(cpu_search + cpu_sine) / 60:.2f}")
+    if identity > IDENTITY_LIMIT * 1e6:
+        sys.exit(f"adc: the two processes differ by {identity:.3f} uV at t = 0, so they did not "
+                 "draw the same mismatch")
 
 
 if __name__ == "__main__":

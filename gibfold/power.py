@@ -40,3 +40,27 @@ def average_power(time, voltage, current, period, periods=None):
     p = voltage * current
     p = np.concatenate([[np.interp(start, time, p)], p[inside]])
     return float(np.sum((p[1:] + p[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
+
+
+def window_power(time, voltage, current, start, stop):
+    """Average power in W over start to stop, which the record must cover."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.size < 2 or voltage.shape != time.shape or current.shape != time.shape:
+        raise ValueError(f"time, voltage and current differ in shape: {time.shape}, {voltage.shape}, {current.shape}")
+    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
+        raise ValueError("waveforms hold NaN or infinite values")
+    if not np.all(np.diff(time) > 0):
+        raise ValueError("time must rise strictly")
+    if not stop > start:
+        raise ValueError(f"the window must end after it starts, got {start} to {stop}")
+    if time[0] > start or time[-1] < stop:
+        raise ValueError(f"the record ({time[0]:.4g} to {time[-1]:.4g} s) does not cover "
+                         f"the window from {start:.4g} to {stop:.4g} s")
+
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    p = voltage * current
+    p = np.concatenate([[np.interp(start, time, p)], p[inside], [np.interp(stop, time, p)]])
+    return float(np.sum((p[1:] + p[:-1]) * np.diff(t)) / 2 / (stop - start))

@@ -42,3 +42,25 @@ def test_garbled_waveforms_raise():
         average_power(time, voltage, current, PERIOD, periods=4)
     with pytest.raises(ValueError, match="period must be positive"):
         average_power(time, voltage, current, 0.0)
+
+
+def test_window_of_a_step():
+    from gibfold.power import window_power
+    time = np.linspace(0, 100e-9, 1001)
+    current = np.where(time < 50e-9, 1e-3, 3e-3)
+    voltage = np.full(time.size, 2.0)
+    assert window_power(time, voltage, current, 30e-9, 70e-9) == pytest.approx(4e-3, rel=2e-3)
+    assert window_power(time, voltage, current, 60e-9, 70e-9) == pytest.approx(6e-3, rel=1e-6)
+    assert window_power(time, voltage, current, 10e-9, 20e-9) == pytest.approx(2e-3, rel=1e-6)
+
+
+def test_window_outside_the_record_fails():
+    from gibfold.power import window_power
+    time = np.linspace(0, 100e-9, 1001)
+    flat = np.ones(time.size)
+    with pytest.raises(ValueError, match="does not cover"):
+        window_power(time, flat, flat, 50e-9, 120e-9)
+    with pytest.raises(ValueError, match="end after"):
+        window_power(time, flat, flat, 50e-9, 40e-9)
+    with pytest.raises(ValueError, match="NaN"):
+        window_power(time, flat, np.full(time.size, np.nan), 10e-9, 20e-9)
