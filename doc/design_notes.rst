@@ -99,6 +99,28 @@ With the default trapezoidal integration, the currents through the benches'
 the trim DAC looked non-monotonic in bit weight. The zc and trim decks now
 use Gear integration, and the same DAC steps by 1.40 uA at every code.
 
+1.10 A stop set by a sourced script is ignored
+----------------------------------------------
+
+A small RC deck that set its next stop time from a sourced command file took
+the file's alter commands but never stopped again, and ran to the end of its
+transient. The adc search therefore sets each stop in its own control loop,
+from a vector that the sourced file assigns.
+
+1.11 Two processes solve the same operating point only on the same matrix
+-------------------------------------------------------------------------
+
+In the first two-process run at tt without mismatch, the operating points
+of the search and the sine process differed by up to 6.9 uV on the
+preamplifier outputs, although no mismatch was drawn. The sine process held
+the fitted trim codes, the encoder's reset source and other sources that
+the search process did not, so the two solved different matrices and Newton
+stopped at different points within its tolerance. Both decks now hold the
+same analog elements in the same order, every trim pin starts at code 16
+and takes its fitted code at 1 ns, and the decks differ only in source
+values after t = 0. The two tt samples with mismatch then agreed to better
+than 1 nV on every compared node.
+
 2. Limits and their attempts
 ============================
 
@@ -141,6 +163,178 @@ open for the corner work.
 
 3. Run lengths
 ==============
+
+3.1 The adc bench
+-----------------
+
+The adc bench runs two ngspice processes on the same analog deck. Both decks
+hold the same elements in the same order and include the same header, so
+both draw the same mismatch. The bench shows it in every run: both processes
+solve the clock-low operating point at t = 0 with zero input and every trim
+pin at code 16, and mismatch_identity_uv is the largest difference of 41
+bias and preamplifier nodes between them. The run fails above 1 uV. The
+sign-off header sets the seed with .option seed, and the kit draws its
+mismatch with AGAUSS in each device's instance parameters, in netlist order.
+The encoder's XSPICE elements sit after the analog deck and drew nothing
+that changed the operating point.
+
+The search process has no encoder. With CLK held low, the input ramps from
+-35 to +35 LSB and back at 0.1 LSB/ns, and every slice's differential
+input-node voltage, V(xadc.s<k>p) - V(xadc.s<k>n), is recorded against the
+input with the trim DACs at code 16. The mean of the two passes cancels the
+front end's delay. Before that ramp the input passes transition 40 up and
+down at 1.88 LSB/ns, the sine's slew at that level, and the zero crossings
+of the latch-node voltages of slice 6 and of MSB_HI give the two path
+delays. Each delay is the mean over both passes, which cancels the path's
+offset, and skew_ns is the fine delay less the coarse one.
+
+The clock then starts and one comparator is probed a cycle, at its crossing
+among transitions 24 to 39, in a snake order of level so that the input
+moves by about 1 LSB a cycle. The first probe is at the ramp's zero, the
+search then steps outward by 0.2, 0.4, 0.8 LSB and so on until the decision
+changes, and then halves the bracket down to 0.05 LSB. The Python bench
+picks each level while the transient is stopped, 3 ns after the clock edge.
+The trip level found is turned into the input-node voltage at which that
+comparator trips, read off the ramp's curve, and all four of its crossings
+are solved from the same curve, so that their slopes and signs come out by
+themselves. gibfold/trim.py then fits the trim codes.
+
+The sine process holds the fitted codes from 1 ns and runs the encoder in
+d_cosim. Its codes are read from an eprvcd dump of the encoder's outputs,
+which needs no DAC bridges in the transient. Each comparator output carries
+2.0 fF and CLK_BUF carries 43 fF, the D and CLK_N pins of the 24 flip-flops
+(sky130_fd_sc_hd__dfrtn_1) that rtl/gibfold_encoder.sv holds.
+
+3.2 Simulator settings
+----------------------
+
+Each setting was first timed on a 65 ns clocked run of the search deck at
+tt (6.5 cycles), then checked on whole runs at tt with mismatch. The table
+gives the profile runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Analysis
+     - Iterations
+     - Time points
+     - Used
+   * - Sparse, reltol 1e-3 (default)
+     - 49.9 s
+     - 2,873
+     - 377
+     - reference
+   * - KLU
+     - 33.9 s
+     - 2,761
+     - 379
+     - yes
+   * - KLU, reltol 2e-3
+     - 38.2 s
+     - 2,979
+     - 333
+     - no
+   * - HSPICE compatibility (hs), Sparse
+     - 72.4 s
+     - 2,466
+     - 373
+     - no
+
+In the HSPICE compatibility mode the netlist expanded in 13 s against 88 s,
+but each iteration cost 29 ms against 17 ms, so the default mode stays.
+The clock-low part runs with a maximum step of 5 ns instead of 2 ns, and the
+ramp's zero crossings moved by at most 0.001 LSB. The skew passes get knots
+every 50 ps, which force their time points whatever the maximum step.
+
+Whole runs at tt with mismatch (samples 1 and 2) compared the settings in
+use (KLU, 5 ns in the clock-low part) with a reference run (Sparse, 2 ns),
+both with the codes read from the eprvcd dump. The table below gives both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Reference, sample 1 / 2
+     - KLU and 5 ns, sample 1 / 2
+   * - Trim codes, comparators 0 to 15
+     - 17 19 15 15 13 16 16 14 18 19 18 16 14 12 21 13 /
+       17 14 16 16 13 15 13 15 14 17 12 19 16 17 16 14
+     - 17 18 15 13 12 16 19 13 17 17 18 17 14 13 14 14 /
+       17 12 19 16 15 16 16 15 11 16 12 17 16 15 16 13
+   * - Untrimmed error (LSB)
+     - 1.010 / 0.935
+     - 0.874 / 1.154
+   * - Predicted trimmed error (LSB)
+     - 0.247 / 0.339
+     - 0.329 / 0.436
+   * - SNDR (dB)
+     - 33.554 / 32.652
+     - 34.011 / 32.267
+   * - Power (mW)
+     - 22.690 / 19.096
+     - 22.690 / 19.096
+   * - Skew (ns)
+     - 0.085 / 0.067
+     - 0.085 / 0.067
+   * - Search cycles
+     - 87 / 91
+     - 85 / 92
+
+The ramp's predicted trip levels agreed to 0.001 LSB, and power, skew and
+the operating point agreed exactly, but the trim codes did not, and the
+SNDR moved by +0.46 and -0.39 dB with them. The clocked decisions are not a
+fixed function of the input level: the same comparator at the same level
+decided differently in the two runs, and its searched trip level moved by
+up to 1.21 LSB (comparator 14, sample 1). While one comparator was probed at
+its trip level, its neighbours one and two slices away decided against
+their own searched trip level in 5 to 15 % of such cycles at tt, 0.3 to
+2.2 LSB from it. A single wrong or
+history-dependent decision sends a bisection into the wrong bracket, so the
+trim codes are not yet reproducible to one code, and the comparison of the
+settings cannot hold to the same codes until the search is.
+
+3.3 CPU time
+------------
+
+The table below gives the CPU minutes of whole runs with two runs going at
+once on the eight cores, beside the other workers' simulations. Each
+ngspice process spends about 1.25 minutes reading the kit and expanding the
+netlist and solving the operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss_cold
+   * - Clock-low ramps (OP excluded)
+     - 1.1 min
+     - 1.1 min
+   * - One clocked cycle, no encoder
+     - 4.8 to 5.0 s
+     - 5.2 to 5.5 s
+   * - Search cycles
+     - 85 and 92
+     - 107 and 96
+   * - Search process
+     - 9.7 and 10.0 min
+     - 12.7 and 11.2 min
+   * - One sine cycle, with the encoder
+     - 6.6 to 7.3 s
+     - 7.1 to 7.3 s
+   * - Sine process (71 cycles)
+     - 9.0 and 9.8 min
+     - 9.6 and 9.5 min
+   * - Whole run
+     - 18.7 and 19.8 min
+     - 22.2 and 20.6 min
+
+The sine cycle keeps about 113 time points with the encoder against about
+80 without it. The first converter's run took 55 to 62 minutes.
+
+3.4 The first converter
+-----------------------
 
 One clock cycle of the whole converter (gibfold_analog with the encoder in
 d_cosim, about 1,000 transistors) was timed before the run lengths were

@@ -177,12 +177,15 @@ def test_power_of_known_supplies(tmp_path):
         adc.power_mw(tmp_path)
 
 
-def test_identity_takes_the_largest_difference_at_zero(tmp_path):
-    for name, moved in (("search", 0), ("sine", 3)):
+@pytest.mark.parametrize("larger", ["search", "sine"])
+def test_identity_takes_the_largest_difference_at_zero(tmp_path, larger):
+    for name in ("search", "sine"):
         (tmp_path / name).mkdir()
         values = np.full((2, len(adc.IDENTITY_NODES)), 0.7)
-        values[0, moved] += 2e-6 * (moved > 0)
-        values[0, 5] += 0.5e-6 * (name == "search")
+        if name == larger:
+            values[0, 3] += 2e-6
+        else:
+            values[0, 30] -= 0.5e-6
         values[1] += 0.1
         write_table(tmp_path / name / "identity.txt", np.array([0.0, 1e-9]),
                     dict(zip(adc.IDENTITY_NODES, values.T)))
@@ -194,3 +197,19 @@ def test_identity_needs_the_operating_point(tmp_path):
                 {name: np.zeros(2) for name in adc.IDENTITY_NODES})
     with pytest.raises(ValueError, match="starts at"):
         adc.operating_point(tmp_path / "identity.txt")
+
+
+def test_both_decks_hold_the_same_elements_in_order(tmp_path):
+    codes = [(5 * k) % 32 for k in range(16)]
+    search_lines = adc.search_deck(tmp_path, Path("h.spice"), Path("n.spice"), VDD).splitlines()
+    sine_lines = adc.sine_deck(tmp_path, Path("h.spice"), Path("n.spice"), VDD, codes).splitlines()
+    search_part = search_lines[1: search_lines.index(".control")]
+    sine_part = sine_lines[1: sine_lines.index(".control")]
+    search_part = [line for line in search_part if line.strip() and not line.startswith("*")]
+    analog = [line for line in sine_part if line.strip() and not line.lower().startswith(("*", ".model", "a", "+"))]
+    assert [line.split()[0] for line in search_part] == [line.split()[0] for line in analog]
+    differing = [a for a, b in zip(search_part, analog) if a != b]
+    assert differing and all(line.startswith("v") for line in differing)
+    # Every trim pin starts at code 16 in both, and the sine's ends at its code
+    assert "vtrim0 trim0 0 PWL(0 0.0 1e-09 0.0 1.1e-09 0.0)" in search_part
+    assert "vtrim5 trim5 0 PWL(0 0.0 1e-09 0.0 1.1e-09 1.8)" in sine_part
