@@ -209,7 +209,7 @@ which needs no DAC bridges in the transient. Each comparator output carries
 ----------------------
 
 Each setting was first timed on a 65 ns clocked run of the search deck at
-tt (6.5 cycles), then checked on whole runs at tt with mismatch. The table
+tt without mismatch (6.5 cycles), then checked on whole runs at tt with mismatch. The table
 gives the profile runs.
 
 .. list-table::
@@ -246,6 +246,8 @@ but each iteration cost 29 ms against 17 ms, so the default mode stays.
 The clock-low part runs with a maximum step of 5 ns instead of 2 ns, and the
 ramp's zero crossings moved by at most 0.001 LSB. The skew passes get knots
 every 50 ps, which force their time points whatever the maximum step.
+Reading the codes from the eprvcd dump in place of DAC bridges was not
+timed on its own.
 
 Whole runs at tt with mismatch (samples 1 and 2) compared the settings in
 use (KLU, 5 ns in the clock-low part) with a reference run (Sparse, 2 ns),
@@ -293,6 +295,14 @@ their own searched trip level in 5 to 15 % of such cycles at tt, 0.3 to
 history-dependent decision sends a bisection into the wrong bracket, so the
 trim codes are not yet reproducible to one code, and the comparison of the
 settings cannot hold to the same codes until the search is.
+
+A trial search probed the comparators in rising order only, after a preset
+cycle below the lowest probe and 16 warm-up cycles, so that every probe had
+the same history in both runs (108 cycles). Run with KLU and with Sparse on
+sample 1, comparator 6 decided differently on its first probe, and the trip
+levels still differed by up to 1.06 LSB. The preset level of that trial,
+-12.2 LSB, lay near comparator 2's crossing at transition 20. The trial
+order was not kept.
 
 3.3 CPU time
 ------------
