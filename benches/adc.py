@@ -119,17 +119,17 @@ CELLS = ["gibfold_ladder", "gibfold_bias", "gibfold_preamp", "gibfold_core", "gi
 LEVELS = ["gibfold_frontend", "gibfold_slice", "gibfold_analog"]
 ENCODER = ROOT / "build" / "rtl" / "gibfold_encoder_cosim.vvp"
 
-BITS = [f"c{k}" for k in range(COMPARATORS)]
-CODE_BITS = [f"q{bit}" for bit in reversed(range(6))]
-INPUT_NODES = [f"xadc.s{k}{side}" for k in range(COMPARATORS) for side in "pn"]
-LATCH_NODES = ["xadc.xslice6.xcomp.latchp", "xadc.xslice6.xcomp.latchn",
-               "xadc.xmsbhi.latchp", "xadc.xmsbhi.latchn"]
-IDENTITY_NODES = (["xadc.xfront.vbn", "xadc.xfront.vtail", "xadc.xfront.vcas", "xadc.xfront.repp",
-                   "xadc.xfront.repn", "xadc.vbt0", "xadc.vbt1", "xadc.vbt2", "xadc.vbc"]
-                  + [f"xadc.xfront.pre{k}{side}" for k in range(COMPARATORS) for side in "pn"])
-IDENTITY_LIMIT = 1e-6
-SOLVER = "option klu"
-TRIM_SWITCH = 1e-9
+BITS            = [f"c{k}" for k in range(COMPARATORS)]
+CODE_BITS       = [f"q{bit}" for bit in reversed(range(6))]
+INPUT_NODES     = [f"xadc.s{k}{side}" for k in range(COMPARATORS) for side in "pn"]
+LATCH_NODES     = ["xadc.xslice6.xcomp.latchp", "xadc.xslice6.xcomp.latchn",
+                   "xadc.xmsbhi.latchp", "xadc.xmsbhi.latchn"]
+IDENTITY_NODES  = (["xadc.xfront.vbn", "xadc.xfront.vtail", "xadc.xfront.vcas", "xadc.xfront.repp",
+                    "xadc.xfront.repn", "xadc.vbt0", "xadc.vbt1", "xadc.vbt2", "xadc.vbc"]
+                   + [f"xadc.xfront.pre{k}{side}" for k in range(COMPARATORS) for side in "pn"])
+IDENTITY_LIMIT  = 1e-6
+SOLVER          = "option klu"
+TRIM_SWITCH     = 1e-9
 
 # Encoder pin loads, sky130_fd_sc_hd__dfrtn_1: 18 capture and 6 output flip-flops
 D_PIN_F         = 2.0e-15
