@@ -20,6 +20,7 @@ from gibfold.power import window_power  # noqa: E402
 from gibfold.ramp import crossing_level, curve_value, mean_curves, trip_levels  # noqa: E402
 from gibfold.records import read_table, sample  # noqa: E402
 from gibfold.skew import path_delay  # noqa: E402
+from gibfold.noise import noise_figures, sndr_with_noise  # noqa: E402
 from gibfold.sndr import sndr_db  # noqa: E402
 from gibfold.transitions import COMPARATORS, MSB_HI_TRANSITION, comparator_of, fold_index, ideal_level  # noqa: E402
 from gibfold.trim import crossings_of, fit_trim  # noqa: E402
@@ -445,6 +446,25 @@ def prepare(folder):
     return Path(header).resolve(), Path(netlist).resolve()
 
 
+def noise_deck(header, netlist):
+    """The noise bench's circuit and analysis on this run's header and netlist.
+
+    ngspice's devices are silent in a transient, so the noise that the SNDR
+    carries is this .noise estimate at one crossing, folded in as power.
+    """
+    bench = (ROOT / "benches" / "noise.sp").read_text().splitlines()
+    start = next(n for n, line in enumerate(bench) if line.startswith(".param vdd="))
+    lines = [
+        "adc noise: input-referred noise at a crossing of slice 14, from .noise",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        *(f'.include "{ROOT / "spice" / level}.spice"' for level in LEVELS),
+        f".param vcm={VCM} lsb={LSB}",
+        *bench[start + 1:],
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def simulate(folder, deck, required):
     """One ngspice process in its own folder, with its CPU seconds."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -502,6 +522,15 @@ def main():
     identity = mismatch_identity_uv(folder)
     samples = sine_codes(sine)
 
+    # Noise estimate from .noise, the noise bench's own deck
+    noise = folder / "noise"
+    cpu_noise = simulate(noise, noise_deck(header, netlist),
+                         ["noise_spectrum.txt", "noise_gain.txt", "noise_totals.txt", "noise_crossing.txt"])
+    try:
+        noise_lsb = noise_figures(noise)["input_noise_lsb"]
+    except (OSError, ValueError) as error:
+        sys.exit(f"adc: the noise estimate failed: {error}")
+
     print("trim codes: " + " ".join(map(str, codes)))
     print(f"threshold_error_untrimmed_lsb = {untrimmed:.4f}")
     print(f"threshold_error_trimmed_predicted_lsb = {residual:.4f}")
@@ -511,14 +540,17 @@ def main():
     print(f"search cycles: {cycles}")
     print("sine codes: " + " ".join(map(str, samples)))
 
-    # SNDR without noise; the noise estimate from .noise is folded in here
-    print(f"sndr_db = {sndr_db(samples, SINE_CYCLES, SAMPLES):.3f}")
+    noiseless = sndr_db(samples, SINE_CYCLES, SAMPLES)
+    print("The SNDR holds a noise estimate from .noise, because the transient is noiseless.")
+    print(f"input_noise_lsb = {noise_lsb:.4f}")
+    print(f"sndr_noiseless_db = {noiseless:.3f}")
+    print(f"sndr_db = {sndr_with_noise(noiseless, noise_lsb, AMPLITUDE / LSB):.3f}")
 
     print(f"power_mw = {power_mw(sine):.3f}")
     print(f"skew_ns = {skew:.3f}")
     print(f"mismatch_identity_uv = {identity:.3f}")
-    print(f"CPU minutes: search {cpu_search / 60:.2f}, sine {cpu_sine / 60:.2f}, "
-          f"total {(cpu_search + cpu_sine) / 60:.2f}")
+    print(f"CPU minutes: search {cpu_search / 60:.2f}, sine {cpu_sine / 60:.2f}, noise {cpu_noise / 60:.2f}, "
+          f"total {(cpu_search + cpu_sine + cpu_noise) / 60:.2f}")
     if identity > IDENTITY_LIMIT * 1e6:
         sys.exit(f"adc: the two processes differ by {identity:.3f} uV at t = 0, so they did not "
                  "draw the same mismatch")

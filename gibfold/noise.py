@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -113,3 +114,65 @@ def read_totals(path):
     if not totals:
         raise ValueError(f"{path}: holds no values")
     return totals
+
+
+# ---------------------------------------------------------------------------
+# Figures of one noise run
+# ---------------------------------------------------------------------------
+
+LSB = 15.625e-3
+RESIDUAL_MAX_LSB = 0.05
+# Body and head of every res_high_po, as ngspice names their contributions
+RESISTOR = re.compile(r"^onoise_total_r\..*\.(rbody|rhead)$")
+
+
+def noise_figures(folder):
+    """Input-referred noise and its companions from the noise run in folder."""
+    spectrum = read_columns(folder / "noise_spectrum.txt", ["frequency", "onoise_spectrum"])
+    response = read_columns(folder / "noise_gain.txt", ["frequency", "gain"])
+    totals = read_totals(folder / "noise_totals.txt")
+    crossing = read_totals(folder / "noise_crossing.txt")
+
+    # The operating point must sit on the crossing
+    residual = crossing.get("residual_lsb")
+    if residual is None or not abs(residual) <= RESIDUAL_MAX_LSB:
+        raise ValueError(f"the operating point is {residual} LSB from the crossing, more than {RESIDUAL_MAX_LSB}")
+
+    # Low-frequency gain, checked flat over the first decade
+    gain = response["gain"]
+    if gain.size < 11 or abs(gain[10] / gain[0] - 1) > 1e-3:
+        raise ValueError(f"the gain is not flat over the first decade ({gain[:11]})")
+    low_gain = float(gain[0])
+    target = low_gain / np.sqrt(2)
+    below = np.nonzero(gain < target)[0]
+    if below.size == 0:
+        raise ValueError("the gain never falls 3 dB inside the band")
+    i = below[0]
+    frequency = response["frequency"]
+    fraction = (gain[i - 1] - target) / (gain[i - 1] - gain[i])
+    bandwidth = frequency[i - 1] * (frequency[i] / frequency[i - 1]) ** fraction
+
+    # Output noise, integrated here and by ngspice, which must agree
+    output = integrate_density(spectrum["frequency"], spectrum["onoise_spectrum"])
+    if "onoise_total" not in totals:
+        raise ValueError("ngspice's integrated output noise (onoise_total) is missing")
+    if abs(output / totals["onoise_total"] - 1) > 0.02:
+        raise ValueError(f"integrated output noise {output:.4e} V disagrees with ngspice's {totals['onoise_total']:.4e} V")
+    noise_lsb = input_referred(spectrum["frequency"], spectrum["onoise_spectrum"], low_gain) / LSB
+
+    # Share of the res_high_po loads and ladder in the output noise power
+    resistors = {name: value for name, value in totals.items() if RESISTOR.match(name)}
+    if not resistors:
+        raise ValueError("no res_high_po contribution found in the noise totals")
+    share = sum(value**2 for value in resistors.values()) / totals["onoise_total"] ** 2
+    if not share > 0:
+        raise ValueError("the res_high_po resistors contribute no noise")
+
+    return {
+        "input_noise_lsb": noise_lsb,
+        "output_noise_uv": output * 1e6,
+        "gain_low": low_gain,
+        "bandwidth_mhz": bandwidth / 1e6,
+        "resistor_noise_share": share,
+        "resistor_count": len({name.rsplit(".", 1)[0] for name in resistors}),
+    }
