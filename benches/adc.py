@@ -6,6 +6,7 @@
 import argparse
 import json
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -446,6 +447,10 @@ def prepare(folder):
     return Path(header).resolve(), Path(netlist).resolve()
 
 
+REVERSAL = re.compile(r"Error: time reversal \(([0-9.eE+-]+)->([0-9.eE+-]+)\) in Icarus Shim VPI!")
+MAX_REVERSAL = 100e-12
+
+
 def noise_deck(header, netlist):
     """The noise bench's circuit and analysis on this run's header and netlist.
 
@@ -482,6 +487,15 @@ def simulate(folder, deck, required):
                               env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = (folder / "ngspice.log").read_text(errors="replace")
+    # When ngspice rejects a step just after the encoder has taken an event,
+    # d_cosim's Icarus shim reports the step back as a time reversal and keeps
+    # the later time. A reversal of a few ps cannot move a sample taken 5 ns
+    # from the clock edge, so these lines are allowed up to 100 ps and no more.
+    reversals = REVERSAL.findall(text)
+    worst = max((float(later) - float(earlier) for later, earlier in reversals), default=0.0)
+    if worst > MAX_REVERSAL:
+        sys.exit(f"adc: d_cosim stepped back by {worst * 1e12:.1f} ps in {folder}; see {folder / 'ngspice.log'}")
+    text = REVERSAL.sub("", text)
     lost = [name for name in required if not (folder / name).exists()]
     if done.returncode != 0 or "Error" in text or lost:
         sys.exit(f"adc: the simulation in {folder} failed (exit {done.returncode}, missing {lost}); "

@@ -505,3 +505,114 @@ took 55 to 62 minutes (ss_cold the longest), with all six and the other
 benches running at once. The planted fault re-ran the zc row in 187 s. This
 is above the 30 to 45 minutes that CI aims at, and the adc bench is where
 time must be saved next: the encoder's bridges double its time points.
+
+4. Power
+========
+
+The static supply and reference currents below were counted from the
+netlists, with each device's current from one operating point of the whole
+converter at tt, 1.8 V and 27 C, no mismatch, CLK held low (a scratch run of
+the bias bench's circuit on the working tree). The clock driver and the
+latches add their dynamic share, which the adc bench's power_mw includes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Count
+     - Current
+     - Power
+   * - Preamplifiers (16 folder, 2 end pair, 2 coarse, 4 replica), two tails each
+     - 48 tails of 60.7 uA
+     - 2.91 mA
+     - 5.25 mW
+   * - Folder tails
+     - 20 of 129 uA
+     - 2.59 mA
+     - 4.65 mW
+   * - Coarse paths (one pair and four held pairs each)
+     - 10 of 129 uA
+     - 1.29 mA
+     - 2.33 mW
+   * - Comparator copy branches (16 fine, 2 coarse)
+     - 18 of 81 uA
+     - 1.47 mA
+     - 2.64 mW
+   * - Trim DACs (16 and 2 dummies)
+     - 18 x 31 units of 0.67 uA
+     - 0.37 mA
+     - 0.67 mW
+   * - Bias cell (servo, VCAS, VBC and trim lines, reference amplifier)
+     - rest of the supply current
+     - 1.11 mA
+     - 2.00 mW
+   * - VREFP (ladder 62.3 uA, preamp reference 65.5 uA)
+     - 
+     - 0.13 mA
+     - 0.20 mW
+   * - Total, static
+     - 
+     - 9.87 mA
+     - 17.7 mW
+
+The first converter's spread of 3.6 mW between its two tt samples came from
+the folder tails (sigma 12 %), which set the folder, coarse path, comparator
+and trim currents together. The bias bench now holds that sigma at 2.9 %,
+and its ten samples spread the supply current by sigma 0.18 mA (0.3 mW).
+The preamplifiers run at half their former current with loads of twice the
+resistance, which keeps their gain and offset and saved 5.3 mW. The coarse
+paths' held pairs are kept at full size, because the division node's
+density sets the coarse path's delay against the fine path's.
+
+5. Crossed corners
+==================
+
+The bias loops' and the front end's shortest benches were run once outside CI at the crossings that
+the specification's ranges allow, from a configuration that adds four
+corners to the locked ones (ss, 1.71 V, 85 C; ff, 1.71 V, -40 C; tt with
+high resistors and capacitors; tt with low ones), with `signoff sim` on the
+working tree. The table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Servo margin
+     - Reference loop margin
+     - Trim span
+     - Largest step
+     - Least saturation margin
+     - Folder tail
+   * - ss, 1.71 V, 85 C
+     - 93.7 deg
+     - 76.1 deg
+     - 3.32 LSB
+     - 0.294 LSB
+     - 106.8 mV
+     - 88.3 uA
+   * - ff, 1.71 V, -40 C
+     - 91.6 deg
+     - 74.0 deg
+     - 3.14 LSB
+     - 0.266 LSB
+     - 84.6 mV
+     - 204.6 uA
+   * - tt, high R and C, 27 C
+     - 103.6 deg
+     - 74.6 deg
+     - 3.21 LSB
+     - 0.279 LSB
+     - 85.7 mV
+     - 135.5 uA
+   * - tt, low R and C, 27 C
+     - 84.8 deg
+     - 76.0 deg
+     - 3.35 LSB
+     - 0.291 LSB
+     - 114.1 mV
+     - 117.8 uA
+
+The stability and trim benches met all their rows at these corners, and
+the start-up, zc, noise and adc benches were not run there. The stability
+runs at ss and ff were made with the servo's dominant capacitors
+at 28 x 28 um, before they were cut to 24 x 24 um for the start-up row.

@@ -55,9 +55,15 @@ Rows still open, with their reasons, are listed in `signoff/pending`.
 
 ## Commands
 
-`make sim` runs the whole converter at the typical corner (trim search, then a
-64-sample sine through the transistors and the encoder in d_cosim) and prints
-the trim codes, the SNDR, the power and the sampled codes.
+Each command below sets up its own Python environment in build/venv and
+needs the tools listed under Tools and the SKY130 PDK under `$PDK_ROOT`.
+
+`make sim` runs the whole converter at the typical corner with no mismatch
+(trim search, then a 64-sample sine through the transistors and the encoder
+in d_cosim) and prints the trim codes, the SNDR, the power and the sampled
+codes. It takes about 20 CPU-minutes.
+
+`make test` builds the netlists and the encoder and runs the Python tests.
 
 The test command, which CI calls, is:
 
@@ -65,8 +71,8 @@ The test command, which CI calls, is:
 bash .ci/run
 ```
 
-It builds the xschem netlists and the encoder, runs the Python tests, and runs
-`signoff run` on every configuration in `signoff/`.
+It installs what it needs, runs `make test`, and runs `signoff run` on every
+configuration in `signoff/`.
 
 ## Tools
 
@@ -81,7 +87,7 @@ SKY130 PDK under `$PDK_ROOT`.
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf schematics, xschemrc, drawing scripts of the generated sheets |
+| xschem/ | leaf schematics and xschemrc |
 | spice/ | front end, slice and converter levels above the leaves |
 | benches/ | ngspice decks, their post-processing, the converter bench |
 | gibfold/ | measurement package: crossings, cyclic decoding, trim fit, SNDR |
