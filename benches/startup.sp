@@ -23,7 +23,7 @@ startup: power-up of the converter's bias with late references
 .param refs_start={ramp_end + 50n}
 .param spread_start={refs_start + 110n}
 .param spread_end={spread_start + 10n}
-.param settle_window=3u
+.param settle_window=1.5u
 .param stop={ramp_end + settle_window}
 
 * ---------------------------------------------------------------------------
