@@ -5,7 +5,11 @@ gibfold design notes
 1. Design failures and their fixes
 ==================================
 
-Each entry gives what failed, its cause and the fix.
+Each entry gives what failed, its cause and the fix. The figures of
+entries 1.10 to 1.15, of attempts 4 and 5 in section 2.1 and of sections
+2.2, 2.3, 4 and 5 come from `signoff sim` runs of single benches on the
+working tree while the design changed, all on the schematic. The figures
+of the converter as it stands are in the README, from one CI run.
 
 1.1 End pairs had no drive
 --------------------------

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-NEAR_SECONDS = 4e-9
+NEAR_SECONDS = 10e-9
 
 
 def crossing_times(time, signal):

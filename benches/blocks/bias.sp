@@ -27,12 +27,15 @@ rrefn refn_source vrefn 10
 xladder vrefp vrefn 0 t2 t6 t10 t14 t18 t22 t26 t30 t34 t38 t42 t46 t50 t54 t58 t62 t24 t40 gibfold_ladder
 
 * ---------------------------------------------------------------------------
-* Bias cell and its replica preamp at 2 LSB
+* Bias cell and its four replica preamps at 4 LSB
 * ---------------------------------------------------------------------------
 
 vbias_meter vdd vdd_bias 0
 xbias vdd_bias 0 repp repn vbn vtail vcas vbt0 vbt1 vbt2 vbc vrefp vrefn gibfold_bias
-xreplica vdd 0 t34 t30 t30 t30 repp repn vbn gibfold_preamp
+xreplica0 vdd 0 t38 t30 t34 t34 repp repn vbn gibfold_preamp
+xreplica1 vdd 0 t38 t30 t34 t34 repp repn vbn gibfold_preamp
+xreplica2 vdd 0 t38 t30 t34 t34 repp repn vbn gibfold_preamp
+xreplica3 vdd 0 t38 t30 t34 t34 repp repn vbn gibfold_preamp
 
 * ---------------------------------------------------------------------------
 * Loads of the bias lines
