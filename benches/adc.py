@@ -126,10 +126,13 @@ CODE_BITS       = [f"q{bit}" for bit in reversed(range(6))]
 INPUT_NODES     = [f"xadc.s{k}{side}" for k in range(COMPARATORS) for side in "pn"]
 LATCH_NODES     = ["xadc.xslice6.xcomp.latchp", "xadc.xslice6.xcomp.latchn",
                    "xadc.xmsbhi.latchp", "xadc.xmsbhi.latchn"]
-IDENTITY_NODES  = (["xadc.xfront.vbn", "xadc.xfront.vtail", "xadc.xfront.vcas", "xadc.xfront.repp",
-                    "xadc.xfront.repn", "xadc.vbt0", "xadc.vbt1", "xadc.vbt2", "xadc.vbc"]
+# Another mismatch draw moves every preamp output by millivolts. The servo's
+# nodes (VTAIL, VCAS, VBC, the VBT lines) are left out: behind the loop's
+# DC gain they converge only to tens of uV, and at ff_hot the two processes
+# solved them 30 to 316 uV apart on the same draw.
+IDENTITY_NODES  = (["xadc.xfront.vbn", "xadc.xfront.repp", "xadc.xfront.repn"]
                    + [f"xadc.xfront.pre{k}{side}" for k in range(COMPARATORS) for side in "pn"])
-IDENTITY_LIMIT  = 1e-6
+IDENTITY_LIMIT  = 10e-6
 SOLVER          = "option klu"
 TRIM_SWITCH     = 1e-9
 

@@ -260,7 +260,11 @@ resistors add about 2 % through their 0.3 % mismatch.
 
 Attempt 3. Four replica preamps in parallel, half-current preamps (the
 same gain and offset at half the power): folder tail 2.90 %, trim line
-2.64 %, preamp tail 1.33 %. All three rows are met.
+2.64 %, preamp tail 1.33 %. All three rows were met on that netlist. The
+CI run of commit 7fcdf10, on the netlist with the later cascode and
+headroom changes, which also change the order of the draws, gave 3.34 % for
+the folder tail, so that row stays open. Ten samples estimate sigma only to
+about a fifth.
 
 2.3 Saturation margin
 ---------------------
@@ -302,8 +306,14 @@ The adc bench runs two ngspice processes on the same analog deck. Both decks
 hold the same elements in the same order and include the same header, so
 both draw the same mismatch. The bench shows it in every run: both processes
 solve the clock-low operating point at t = 0 with zero input and every trim
-pin at code 16, and mismatch_identity_uv is the largest difference of 41
-bias and preamplifier nodes between them. The run fails above 1 uV. The
+pin at code 16, and mismatch_identity_uv is the largest difference of VBN,
+the replica outputs and the 32 preamplifier outputs between them. The run
+fails above 10 uV, while another draw moves each preamplifier output by
+millivolts. The servo's nodes were first compared too, at 1 uV, but at
+ff_hot the two processes solved VTAIL, VCAS, VBC and the VBT lines 30 to
+316 uV apart on the same draw (CI run of commit 7fcdf10), because behind the
+loop's DC gain they converge only to tens of uV, while the preamplifier
+outputs agreed to 5.6 uV. The
 sign-off header sets the seed with .option seed, and the kit draws its
 mismatch with AGAUSS in each device's instance parameters, in netlist order.
 The encoder's XSPICE elements sit after the analog deck and drew nothing
