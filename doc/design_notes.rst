@@ -484,7 +484,67 @@ netlist and solving the operating point.
 The sine cycle keeps about 113 time points with the encoder against about
 80 without it. The first converter's run took 55 to 62 minutes.
 
-3.4 The first converter
+3.4 CPU minutes in CI
+---------------------
+
+The table below gives each bench's time a run in the CI run of commit
+48df20a, in a clean clone with every run of the sign-off going at once on
+the eight cores. Each ngspice run is one thread, so its wall time is taken
+as its CPU time, from its run folder's file times (the adc bench prints its
+own CPU minutes). The spec check took 1,630 s and the whole CI 29 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes a run
+     - CPU minutes
+   * - adc, ss_cold
+     - 2
+     - 21.6 and 22.0
+     - 43.5
+   * - adc, tt and ff_hot
+     - 4
+     - 19.4 to 20.8
+     - 79.9
+   * - trim (ss_cold at -40 C)
+     - 9
+     - 3.4
+     - about 31
+   * - startup, 10 us ramp (ss_cold)
+     - 6
+     - 5.7
+     - about 34
+   * - startup, 10 ns ramp (ss_cold)
+     - 6
+     - 1.1
+     - about 7
+   * - stability (ss_cold)
+     - 9
+     - 1.2 to 1.5
+     - about 12
+   * - zc (tt)
+     - 8
+     - 1.7
+     - about 13
+   * - zc, planted fault re-run
+     - 8
+     - 1.7
+     - about 13
+   * - noise (ss_cold)
+     - 3
+     - 1.2
+     - about 4
+   * - bias (tt)
+     - 10
+     - 0.1
+     - about 1
+
+The total is about 238 CPU-minutes, about 30 minutes on eight cores when
+packed, in line with the 27 minutes that the spec check took.
+
+3.5 The first converter
 -----------------------
 
 One clock cycle of the whole converter (gibfold_analog with the encoder in

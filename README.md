@@ -28,30 +28,42 @@ CLK ──> clock driver ──> 18 comparators, encoder
 
 ## Results
 
-The figures below come from one `.ci/run` of commit 5b2f3d7 in a clean
-clone (`signoff run signoff/gibfold.toml`), on the schematic: xschem
-netlists with estimated wire loads. Nothing is drawn or extracted yet, and
-the model does not exist yet. Mismatch samples use the kit's statistical
-models with the tool's fixed seeds.
+The figures below come from one `.ci/run` of commit 48df20a in a clean
+clone (`signoff run signoff/gibfold.toml`, 29 minutes on eight cores), on
+the schematic: xschem netlists with estimated wire loads. Nothing is drawn
+or extracted yet, and the model does not exist yet. Mismatch samples use
+the kit's statistical models with the tool's fixed seeds. ngspice's devices
+are silent in a transient, so each SNDR holds a noise estimate from .noise
+(0.028 to 0.051 LSB rms), added as power.
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
-| zero_crossing | <= 0.6 LSB | 0.360 LSB, worst of 8 samples | tt | schematic |
-| trim_span | >= 3 LSB | 3.06 to 3.40 LSB | tt, ff_hot, ss_cold at 27 and 85 C | schematic |
-| trim_step | <= 0.3 LSB | 0.259 to 0.295 LSB | tt, ff_hot, ss_cold at 27 and 85 C | schematic |
-| function_typical | >= 29 dB | 35.86 and 36.36 dB | tt, 2 samples | schematic |
-| sndr | >= 29 dB | 33.08 to 36.36 dB | tt, ss_cold, ff_hot, 2 samples each | schematic |
-| power | <= 24 mW | 18.79 and 22.38 mW | tt, 2 samples | schematic |
-| sndr_typical_stretch | >= 33 dB (stretch) | 35.86 dB | tt, 2 samples | schematic |
-| stability | >= 60 deg | 76.2 to 77.6 deg | tt, ss_cold, ff_hot | schematic |
-| startup | <= 1000 ns | 306 to 473 ns | every corner, -40 and 85 C, 10 ns and 10 us ramps | schematic |
+| zero_crossing | <= 0.6 LSB | 0.160 to 0.337 LSB, 8 samples | tt | schematic |
+| trim_span | >= 3 LSB | 2.94 to 3.59 LSB, missed at ss_cold and -40 C | every corner, -40, 27 and 85 C | schematic |
+| trim_step | <= 0.3 LSB | 0.249 to 0.326 LSB, missed at tt and ff_hot, 85 C | every corner, -40, 27 and 85 C | schematic |
+| function_typical | >= 29 dB | 33.38 and 34.87 dB | tt, 2 samples | schematic |
+| sndr | >= 29 dB | 31.40 to 36.09 dB | every corner, 2 samples each | schematic |
+| power | <= 24 mW | 17.82 and 16.99 mW | tt, 2 samples | schematic |
+| sndr_typical_stretch | >= 33 dB (stretch) | 33.38 and 34.87 dB | tt, 2 samples | schematic |
+| stability | >= 60 deg | 80.7 to 90.0 deg | every corner | schematic |
+| startup | <= 1000 ns | 522 to 857 ns | every corner, -40 and 85 C, 10 ns and 10 us ramps | schematic |
+| headroom_margin | >= 50 mV | 50.0 to 130.1 mV | every corner, -40, 27 and 85 C | schematic |
+| coarse_fine_skew | within +-0.4 ns | 0.151 to 0.193 ns | every corner, 2 samples each | schematic |
+| reference_stability | >= 60 deg | 64.5 to 69.3 deg | every corner, also at -40 and 85 C | schematic |
+| stability_temperature | >= 60 deg | 76.7 to 89.9 deg | every corner, -40 and 85 C | schematic |
+| reference_startup | <= 1000 ns | 176 to 215 ns | as startup | schematic |
+| startup_late_references | >= 10 uA | 23.0 to 56.2 uA | as startup | schematic |
+| bias_spread_folder_tail | sigma <= 3 % | 3.34 %, missed | tt, 10 samples | schematic |
+| bias_spread_preamp_tail | sigma <= 3 % | 1.74 % | tt, 10 samples | schematic |
+| bias_spread_trim_line | sigma <= 3 % | 2.71 % | tt, 10 samples | schematic |
+| input_noise | <= 0.2 LSB | 0.029 to 0.051 LSB | every corner | schematic, .noise estimate |
+| trim_search_coverage | >= 63 | 65 | every corner, 2 samples each | schematic |
 
-The same run printed a nominal (no mismatch) crossing error of 0.153 LSB,
-and a coarse-to-fine skew of 0.01 to 0.02 ns at tt and ff_hot but 0.66 to
-0.71 ns at ss_cold. The trim rows found no crossing for slice 13 at code 31
-at ss_cold and -40 C.
-
-Rows still open, with their reasons, are listed in `signoff/pending`.
+The same run printed untrimmed worst threshold errors of 1.48 to 1.89 LSB
+and predicted trimmed ones of 0.24 to 0.31 LSB, and noiseless SNDR of 31.4
+to 36.1 dB. The planted division-unit fault was caught by zero_crossing
+(0.76 to 1.00 LSB). Rows still open, with their reasons, are listed in
+`signoff/pending`.
 
 ## Commands
 
