@@ -215,7 +215,8 @@ severity, fix and the bench that covers it.
        explained.
      - Minor
      - Power re-tabulated from the netlists in the design notes. The spread
-       came mostly from the folder tails, now held by the bias matching.
+       came mostly from the folder tails, whose sigma the bias matching
+       brought from 12 % to 3.3 %.
      - adc bench (power_mw)
    * - R19
      - A new user could not run the tests from the README.
@@ -262,7 +263,8 @@ severity, fix and the bench that covers it.
    * - R26
      - The bias currents spread with mismatch (folder tail sigma 12 %).
      - Serious
-     - The replica is driven at 4 LSB instead of 2 by two preamps in
+     - The replica is driven at 4 LSB instead of 2 by four preamps in
        parallel, the replica folder pair has four times the area, and the
-       sense mirrors are larger. A bias bench prints the spread.
+       sense mirrors are larger. A bias bench prints the spread. The folder
+       tail's sigma is 3.3 % in CI, still open against 3 %.
      - bias bench, rows bias_spread_*
