@@ -7,9 +7,9 @@ BUILD   := build
 LEAVES  := $(basename $(notdir $(wildcard xschem/gibfold_*.sch)))
 NETLIST := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists rtl test encoder-cosim sim clean
+.PHONY: all netlists layout rtl test encoder-cosim sim clean
 
-all: netlists rtl
+all: netlists layout rtl
 
 # ---------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -22,6 +22,19 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $< >$(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Core layout from its Magic script
+# ---------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/gibfold_core.mag
+
+$(BUILD)/layout/gibfold_core.mag: layout/gibfold_core.tcl
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null >magic.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
 
 # ---------------------------------------------------------------------------
 # Encoder for d_cosim

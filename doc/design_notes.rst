@@ -185,6 +185,37 @@ and takes its fitted code at 1 ns, and the decks differ only in source
 values after t = 0. The two tt samples with mismatch then agreed to better
 than 1 nV on every compared node.
 
+1.16 The core's wire-load capacitors are ideal elements
+--------------------------------------------------------
+
+The first LVS of the drawn core failed before any comparison, because the
+core sheet still held its 40 estimated wire-load capacitors, which are
+ideal elements with nothing drawn for them. The drawn core's wiring now
+comes from its extraction, so the capacitors were deleted from the sheet.
+
+1.17 Folder and array tracks met on the folder-output buses
+-----------------------------------------------------------
+
+The folder rows and the array rows overlap in height, and their metal 2
+tracks both end on the folder-output buses in metal 3. Folder tracks at
+a 0.8 um pitch came within 0.1 um of array tracks at the buses' vias
+(met2.2, 100 errors in Magic and 10 in KLayout). The folder tracks now lie
+on whole microns and the array tracks on half microns, the via landings
+are 0.4 um square, and two landings of one net closer than 0.7 um are
+joined. The tap ring's contact strips also overlapped at its corners
+(mcon.2), so each strip's contacts now stop 0.5 um short of its ends.
+
+1.18 A schematic fault stopped moving the simulated core
+--------------------------------------------------------
+
+The planted circuit fault drew one division unit at L = 3 um in the core
+sheet. Once the core has its layout, every bench simulates the core
+extracted from the layout, so the fault changed only a sheet that no bench
+reads. The circuit fault now sits in a block that is still simulated from
+its sheet: the OUTP load of the preamp cell drawn at L = 42.5 um instead of
+47.2 um. A unit wired to the wrong output is planted in the layout script
+instead, and LVS catches it.
+
 2. Limits and their attempts
 ============================
 
@@ -690,3 +721,69 @@ The stability and trim benches met all their rows at these corners, and
 the start-up, zc, noise and adc benches were not run there. The stability
 runs at ss and ff were made with the servo's dominant capacitors
 at 28 x 28 um, before they were cut to 24 x 24 um for the start-up row.
+
+6. The drawn core
+=================
+
+layout/gibfold_core.tcl draws the four folders and the division array in
+Magic, with the kit's transistor generator for each device and explicit
+wires. Metal 1 runs vertically (device strips and gate stubs), metal 2
+horizontally (tracks) and metal 3 vertically (buses). `make layout` runs
+it and writes build/layout/gibfold_core.mag and a GDS for the picture.
+
+The division array has ten rows of 18 units at a 6 um by 20 um pitch. The
+first and last rows and the first and last unit of every row are dummies,
+with gate, source and drain on the tap strip below them. Folder f's
+outputs hold rows f and 7 - f, P in the even columns of one row and in the
+odd columns of the other, so each folder output's sixteen units have their
+centroid at the array's centre, and the P and N units of one slice sit
+side by side. Each unit's source strip lands on one of two folder-output
+tracks over its row, and its drain strip on one of twelve output tracks.
+The twenty folder pairs with their tails sit in five rows of four to the
+left, each tail drawn as six fingers of 10 um. Every row has a p+ tap
+strip below it, and a tap ring closes the cell.
+
+The core was checked in its own configuration, signoff/core.toml, with
+`signoff run signoff/core.toml` on the working tree before this section was
+written. The table gives its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Figure
+   * - Area
+     - 48,466 um^2 (238 um by 204 um)
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no errors
+   * - LVS
+     - match (340 extracted devices, dummies and fingers merged)
+   * - Wiring capacitance, folder outputs
+     - 125 to 156 fF (the sheet's estimate was 50 fF)
+   * - Wiring capacitance, core outputs
+     - 68 to 81 fF (the estimate was 100 fF)
+   * - Core alone, worst crossing error, 8 samples at tt
+     - 0.148 to 0.244 LSB (0.083 LSB without mismatch)
+   * - zc with the extracted core, 8 samples at tt
+     - 0.247 to 0.343 LSB (0.195 LSB without mismatch)
+
+The folder outputs carry three times the estimated capacitance, mostly
+the 30 to 40 fF between a folder's P and N tracks, which run side by side
+across two array rows. The core-alone bench drives its 36 inputs from the
+bench with square-law preamps (0.933 V saturated swing, fully switched at
+0.388 V of input difference, 1.317 V common mode, as the front end gives
+them at tt) through 7.86 kOhm, the preamp load. Its row, core_crossing,
+takes the core's share of the crossing budget: sigma = 0.09 LSB from the
+folder pairs, tails, balancing pairs and division units, taken at
+3.1 sigma, plus the 0.1 LSB systematic share, so at most 0.38 LSB.
+
+The extraction is capacitance only, so the wiring resistance of the
+array is not simulated. It was estimated by hand instead. A folder-output
+track is 0.3 um of metal 2 (about 0.125 Ohm a square), and its eight units
+in a row lie 12 um apart, each carrying about 20 uA towards the bus. The
+farthest unit's source then sits about 2.8 mV above the nearest one's,
+which moves its current by about 2.8 % at the units' gm/I of about 10 per
+volt. The P and N units of a slice sit side by side on matching tracks, so
+most of this cancels in the differential current. The part that remains
+changes an interpolation weight by about 1 %, which moves a crossing by a
+few hundredths of an LSB.

@@ -426,125 +426,3 @@ C {lab_pin.sym} 4820 1770 0 0 {name=l340 sig_type=std_logic lab=OUT12N,OUT12N,OU
 C {lab_pin.sym} 4780 1800 0 0 {name=l341 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 4820 1830 0 0 {name=l342 sig_type=std_logic lab=FN3}
 C {lab_pin.sym} 4820 1800 0 0 {name=l343 sig_type=std_logic lab=VSS}
-C {capa.sym} 0 2100 0 0 {name=CWFP0 m=1 value=50f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 2070 0 0 {name=l344 sig_type=std_logic lab=FP0}
-C {lab_pin.sym} 0 2130 0 0 {name=l345 sig_type=std_logic lab=VSS}
-T {wire load estimate} 40 2080 0 0 0.2 0.2 {}
-C {capa.sym} 600 2100 0 0 {name=CWFN0 m=1 value=50f footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 2070 0 0 {name=l346 sig_type=std_logic lab=FN0}
-C {lab_pin.sym} 600 2130 0 0 {name=l347 sig_type=std_logic lab=VSS}
-C {capa.sym} 1400 2100 0 0 {name=CWFP1 m=1 value=50f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1400 2070 0 0 {name=l348 sig_type=std_logic lab=FP1}
-C {lab_pin.sym} 1400 2130 0 0 {name=l349 sig_type=std_logic lab=VSS}
-C {capa.sym} 2000 2100 0 0 {name=CWFN1 m=1 value=50f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2000 2070 0 0 {name=l350 sig_type=std_logic lab=FN1}
-C {lab_pin.sym} 2000 2130 0 0 {name=l351 sig_type=std_logic lab=VSS}
-C {capa.sym} 2800 2100 0 0 {name=CWFP2 m=1 value=50f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2800 2070 0 0 {name=l352 sig_type=std_logic lab=FP2}
-C {lab_pin.sym} 2800 2130 0 0 {name=l353 sig_type=std_logic lab=VSS}
-C {capa.sym} 3400 2100 0 0 {name=CWFN2 m=1 value=50f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3400 2070 0 0 {name=l354 sig_type=std_logic lab=FN2}
-C {lab_pin.sym} 3400 2130 0 0 {name=l355 sig_type=std_logic lab=VSS}
-C {capa.sym} 4200 2100 0 0 {name=CWFP3 m=1 value=50f footprint=1206 device="wire load"}
-C {lab_pin.sym} 4200 2070 0 0 {name=l356 sig_type=std_logic lab=FP3}
-C {lab_pin.sym} 4200 2130 0 0 {name=l357 sig_type=std_logic lab=VSS}
-C {capa.sym} 4800 2100 0 0 {name=CWFN3 m=1 value=50f footprint=1206 device="wire load"}
-C {lab_pin.sym} 4800 2070 0 0 {name=l358 sig_type=std_logic lab=FN3}
-C {lab_pin.sym} 4800 2130 0 0 {name=l359 sig_type=std_logic lab=VSS}
-C {capa.sym} 0 2400 0 0 {name=CWOP0 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 2370 0 0 {name=l360 sig_type=std_logic lab=OUT0P}
-C {lab_pin.sym} 0 2430 0 0 {name=l361 sig_type=std_logic lab=VSS}
-T {wire load estimate} 40 2380 0 0 0.2 0.2 {}
-C {capa.sym} 150 2400 0 0 {name=CWON0 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 150 2370 0 0 {name=l362 sig_type=std_logic lab=OUT0N}
-C {lab_pin.sym} 150 2430 0 0 {name=l363 sig_type=std_logic lab=VSS}
-C {capa.sym} 300 2400 0 0 {name=CWOP1 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 300 2370 0 0 {name=l364 sig_type=std_logic lab=OUT1P}
-C {lab_pin.sym} 300 2430 0 0 {name=l365 sig_type=std_logic lab=VSS}
-C {capa.sym} 450 2400 0 0 {name=CWON1 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 450 2370 0 0 {name=l366 sig_type=std_logic lab=OUT1N}
-C {lab_pin.sym} 450 2430 0 0 {name=l367 sig_type=std_logic lab=VSS}
-C {capa.sym} 600 2400 0 0 {name=CWOP2 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 2370 0 0 {name=l368 sig_type=std_logic lab=OUT2P}
-C {lab_pin.sym} 600 2430 0 0 {name=l369 sig_type=std_logic lab=VSS}
-C {capa.sym} 750 2400 0 0 {name=CWON2 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 750 2370 0 0 {name=l370 sig_type=std_logic lab=OUT2N}
-C {lab_pin.sym} 750 2430 0 0 {name=l371 sig_type=std_logic lab=VSS}
-C {capa.sym} 900 2400 0 0 {name=CWOP3 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 2370 0 0 {name=l372 sig_type=std_logic lab=OUT3P}
-C {lab_pin.sym} 900 2430 0 0 {name=l373 sig_type=std_logic lab=VSS}
-C {capa.sym} 1050 2400 0 0 {name=CWON3 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1050 2370 0 0 {name=l374 sig_type=std_logic lab=OUT3N}
-C {lab_pin.sym} 1050 2430 0 0 {name=l375 sig_type=std_logic lab=VSS}
-C {capa.sym} 1200 2400 0 0 {name=CWOP4 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1200 2370 0 0 {name=l376 sig_type=std_logic lab=OUT4P}
-C {lab_pin.sym} 1200 2430 0 0 {name=l377 sig_type=std_logic lab=VSS}
-C {capa.sym} 1350 2400 0 0 {name=CWON4 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1350 2370 0 0 {name=l378 sig_type=std_logic lab=OUT4N}
-C {lab_pin.sym} 1350 2430 0 0 {name=l379 sig_type=std_logic lab=VSS}
-C {capa.sym} 1500 2400 0 0 {name=CWOP5 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1500 2370 0 0 {name=l380 sig_type=std_logic lab=OUT5P}
-C {lab_pin.sym} 1500 2430 0 0 {name=l381 sig_type=std_logic lab=VSS}
-C {capa.sym} 1650 2400 0 0 {name=CWON5 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1650 2370 0 0 {name=l382 sig_type=std_logic lab=OUT5N}
-C {lab_pin.sym} 1650 2430 0 0 {name=l383 sig_type=std_logic lab=VSS}
-C {capa.sym} 1800 2400 0 0 {name=CWOP6 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 2370 0 0 {name=l384 sig_type=std_logic lab=OUT6P}
-C {lab_pin.sym} 1800 2430 0 0 {name=l385 sig_type=std_logic lab=VSS}
-C {capa.sym} 1950 2400 0 0 {name=CWON6 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1950 2370 0 0 {name=l386 sig_type=std_logic lab=OUT6N}
-C {lab_pin.sym} 1950 2430 0 0 {name=l387 sig_type=std_logic lab=VSS}
-C {capa.sym} 2100 2400 0 0 {name=CWOP7 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2100 2370 0 0 {name=l388 sig_type=std_logic lab=OUT7P}
-C {lab_pin.sym} 2100 2430 0 0 {name=l389 sig_type=std_logic lab=VSS}
-C {capa.sym} 2250 2400 0 0 {name=CWON7 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2250 2370 0 0 {name=l390 sig_type=std_logic lab=OUT7N}
-C {lab_pin.sym} 2250 2430 0 0 {name=l391 sig_type=std_logic lab=VSS}
-C {capa.sym} 2400 2400 0 0 {name=CWOP8 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 2370 0 0 {name=l392 sig_type=std_logic lab=OUT8P}
-C {lab_pin.sym} 2400 2430 0 0 {name=l393 sig_type=std_logic lab=VSS}
-C {capa.sym} 2550 2400 0 0 {name=CWON8 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2550 2370 0 0 {name=l394 sig_type=std_logic lab=OUT8N}
-C {lab_pin.sym} 2550 2430 0 0 {name=l395 sig_type=std_logic lab=VSS}
-C {capa.sym} 2700 2400 0 0 {name=CWOP9 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2700 2370 0 0 {name=l396 sig_type=std_logic lab=OUT9P}
-C {lab_pin.sym} 2700 2430 0 0 {name=l397 sig_type=std_logic lab=VSS}
-C {capa.sym} 2850 2400 0 0 {name=CWON9 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2850 2370 0 0 {name=l398 sig_type=std_logic lab=OUT9N}
-C {lab_pin.sym} 2850 2430 0 0 {name=l399 sig_type=std_logic lab=VSS}
-C {capa.sym} 3000 2400 0 0 {name=CWOP10 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3000 2370 0 0 {name=l400 sig_type=std_logic lab=OUT10P}
-C {lab_pin.sym} 3000 2430 0 0 {name=l401 sig_type=std_logic lab=VSS}
-C {capa.sym} 3150 2400 0 0 {name=CWON10 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3150 2370 0 0 {name=l402 sig_type=std_logic lab=OUT10N}
-C {lab_pin.sym} 3150 2430 0 0 {name=l403 sig_type=std_logic lab=VSS}
-C {capa.sym} 3300 2400 0 0 {name=CWOP11 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3300 2370 0 0 {name=l404 sig_type=std_logic lab=OUT11P}
-C {lab_pin.sym} 3300 2430 0 0 {name=l405 sig_type=std_logic lab=VSS}
-C {capa.sym} 3450 2400 0 0 {name=CWON11 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3450 2370 0 0 {name=l406 sig_type=std_logic lab=OUT11N}
-C {lab_pin.sym} 3450 2430 0 0 {name=l407 sig_type=std_logic lab=VSS}
-C {capa.sym} 3600 2400 0 0 {name=CWOP12 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3600 2370 0 0 {name=l408 sig_type=std_logic lab=OUT12P}
-C {lab_pin.sym} 3600 2430 0 0 {name=l409 sig_type=std_logic lab=VSS}
-C {capa.sym} 3750 2400 0 0 {name=CWON12 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3750 2370 0 0 {name=l410 sig_type=std_logic lab=OUT12N}
-C {lab_pin.sym} 3750 2430 0 0 {name=l411 sig_type=std_logic lab=VSS}
-C {capa.sym} 3900 2400 0 0 {name=CWOP13 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3900 2370 0 0 {name=l412 sig_type=std_logic lab=OUT13P}
-C {lab_pin.sym} 3900 2430 0 0 {name=l413 sig_type=std_logic lab=VSS}
-C {capa.sym} 4050 2400 0 0 {name=CWON13 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 4050 2370 0 0 {name=l414 sig_type=std_logic lab=OUT13N}
-C {lab_pin.sym} 4050 2430 0 0 {name=l415 sig_type=std_logic lab=VSS}
-C {capa.sym} 4200 2400 0 0 {name=CWOP14 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 4200 2370 0 0 {name=l416 sig_type=std_logic lab=OUT14P}
-C {lab_pin.sym} 4200 2430 0 0 {name=l417 sig_type=std_logic lab=VSS}
-C {capa.sym} 4350 2400 0 0 {name=CWON14 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 4350 2370 0 0 {name=l418 sig_type=std_logic lab=OUT14N}
-C {lab_pin.sym} 4350 2430 0 0 {name=l419 sig_type=std_logic lab=VSS}
-C {capa.sym} 4500 2400 0 0 {name=CWOP15 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 4500 2370 0 0 {name=l420 sig_type=std_logic lab=OUT15P}
-C {lab_pin.sym} 4500 2430 0 0 {name=l421 sig_type=std_logic lab=VSS}
-C {capa.sym} 4650 2400 0 0 {name=CWON15 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 4650 2370 0 0 {name=l422 sig_type=std_logic lab=OUT15N}
-C {lab_pin.sym} 4650 2430 0 0 {name=l423 sig_type=std_logic lab=VSS}
