@@ -7,7 +7,7 @@ BUILD   := build
 LEAVES  := $(basename $(notdir $(wildcard xschem/gibfold_*.sch)))
 NETLIST := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists layout rtl test encoder-cosim sim clean
+.PHONY: all netlists layout rtl test encoder-cosim sim plots clean
 
 all: netlists layout rtl
 
@@ -70,6 +70,16 @@ test: all $(PYTHON)
 
 sim: all $(PYTHON)
 	$(PYTHON) benches/adc.py
+
+# Datasheet curves from the last `signoff run signoff/gibfold.toml` (RUN=folder
+# for another run's), and the core's picture with the klayout module
+RUN         ?= $(BUILD)/signoff/gibfold
+KLAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
+
+plots: layout $(PYTHON)
+	$(VENV)/bin/pip install -q matplotlib
+	$(PYTHON) doc/plots/datasheet.py --run $(RUN)
+	$(KLAYOUT_PY) doc/plots/layout.py
 
 clean:
 	rm -rf $(BUILD)

@@ -766,10 +766,19 @@ written. The table gives its figures.
      - 0.148 to 0.244 LSB (0.083 LSB without mismatch)
    * - zc with the extracted core, 8 samples at tt
      - 0.247 to 0.343 LSB (0.195 LSB without mismatch)
+   * - adc with the extracted core, 2 samples at tt
+     - SNDR 33.77 and 33.87 dB, skew 0.289 and 0.293 ns, 16.93 and 17.79 mW
+   * - adc CPU time a run, tt, under the load of other runs
+     - 27.4 and 30.2 min (the sine alone 14.8 and 15.7 min)
 
-The folder outputs carry three times the estimated capacitance, mostly
-the 30 to 40 fF between a folder's P and N tracks, which run side by side
-across two array rows. The core-alone bench drives its 36 inputs from the
+The zc and adc figures come from `signoff sim` of each bench at tt on the
+working tree, with the core extracted in the same run. The folder outputs
+carry three times the estimated capacitance, mostly the 30 to 40 fF
+between a folder's P and N tracks, which run side by side across two
+array rows. This slows the fine path, and the skew at tt rose from about
+0.15 ns on the schematic core to 0.29 ns. The extracted netlist's 1,257
+capacitors also made the sine process about half as slow again as on the
+schematic. The core-alone bench drives its 36 inputs from the
 bench with square-law preamps (0.933 V saturated swing, fully switched at
 0.388 V of input difference, 1.317 V common mode, as the front end gives
 them at tt) through 7.86 kOhm, the preamp load. Its row, core_crossing,
