@@ -777,7 +777,7 @@ carry three times the estimated capacitance, mostly the 30 to 40 fF
 between a folder's P and N tracks, which run side by side across two
 array rows. This slows the fine path, and the skew at tt rose from about
 0.15 ns on the schematic core to 0.29 ns. The extracted netlist's 1,257
-capacitors also made the sine process about half as slow again as on the
+capacitors also made the sine process take about 1.5 times as long as on the
 schematic. The core-alone bench drives its 36 inputs from the
 bench with square-law preamps (0.933 V saturated swing, fully switched at
 0.388 V of input difference, 1.317 V common mode, as the front end gives
