@@ -778,7 +778,9 @@ between a folder's P and N tracks, which run side by side across two
 array rows. This slows the fine path, and the skew at tt rose from about
 0.15 ns on the schematic core to 0.29 ns. With the extracted netlist's
 1,257 capacitors an adc run at tt took 27.4 and 30.2 CPU-minutes, against
-19.4 to 20.8 minutes on the schematic core in the CI run of 48df20a. The core-alone bench drives its 36 inputs from the
+19.4 to 20.8 minutes on the schematic core in the CI run of 48df20a.
+
+The core-alone bench drives its 36 inputs from the
 bench with square-law preamps (0.933 V saturated swing, fully switched at
 0.388 V of input difference, 1.317 V common mode, as the front end gives
 them at tt) through 7.86 kOhm, the preamp load. Its row, core_crossing,
