@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# results_table.py: datasheet results table from a sign-off run
+# ---------------------------------------------------------------------------
+
+# Prints an RST list-table of every row in RUN/spec/values.csv (default
+# build/signoff/gibfold), with its limit from the configurations. The
+# datasheet's results tables are this script's output.
+
+import argparse
+import csv
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+
+# Benches that simulate the drawn core, and what each figure comes from
+CORE_BENCHES = {"zc", "trim", "noise", "adc", "agreement", "core_zc"}
+SOURCES = {"model": "model", "encoder": "logic", "flow": "logic"}
+
+
+def limits():
+    """Every row's figure, bounds and flags, from the configurations and their includes."""
+    rows = {}
+    for path in sorted((ROOT / "signoff").glob("*.toml")):
+        for spec in tomllib.loads(path.read_text()).get("spec", []):
+            rows[spec["name"]] = spec
+    return rows
+
+
+def bound(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f">= {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"<= {spec['max']:g}")
+    text = " and ".join(parts)
+    if spec.get("statistic"):
+        text = f"{spec['statistic']} {text}"
+    if spec.get("stretch"):
+        text += " (stretch)"
+    return text
+
+
+def source(spec, netlist):
+    bench = spec["figure"].split(".")[0]
+    if bench in SOURCES:
+        return SOURCES[bench]
+    if bench in CORE_BENCHES and netlist != "extracted":
+        return "schematic, extracted core"
+    return netlist
+
+
+def corners(places):
+    names = []
+    for place in places:
+        name = place.split()[0]
+        if name not in names:
+            names.append(name)
+    return ", ".join(names)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "gibfold")
+    options = parser.parse_args()
+    path = options.run / "spec" / "values.csv"
+    if not path.is_file():
+        sys.exit(f"{path} is missing: give the folder of a whole signoff run")
+
+    values, places, units, netlists = defaultdict(list), defaultdict(list), {}, {}
+    with path.open() as handle:
+        for record in csv.DictReader(handle):
+            values[record["row"]].append(float(record["value"]))
+            places[record["row"]].append(record["where"])
+            units[record["row"]] = record["unit"]
+            netlists[record["row"]] = record["netlist"]
+
+    specs = limits()
+    print(".. list-table::")
+    print("   :header-rows: 1")
+    print()
+    for cell in ("Row", "Limit", "Figure", "Runs", "Corners", "Source"):
+        print(f"   {'*' if cell == 'Row' else ' '} - {cell}")
+    for row, found in values.items():
+        if row not in specs:
+            sys.exit(f"{path}: row {row} is in no configuration")
+        spec = specs[row]
+        unit = f" {units[row]}" if units[row] else ""
+        low, high = min(found), max(found)
+        figure = f"{low:g}{unit}" if low == high else f"{low:g} to {high:g}{unit}"
+        print(f"   * - {row}")
+        print(f"     - {bound(spec)}")
+        print(f"     - {figure}")
+        print(f"     - {len(found)}")
+        print(f"     - {corners(places[row])}")
+        print(f"     - {source(spec, netlists[row])}")
+
+
+if __name__ == "__main__":
+    main()
