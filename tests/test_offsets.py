@@ -1,0 +1,52 @@
+# ---------------------------------------------------------------------------
+# tests/test_offsets.py: parallel bisection of comparator trip currents
+# ---------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from gibfold import offsets
+
+
+def run(trips, polarity, base, reach=10e-6):
+    """Search comparators whose input current is base + 2 * injection, each
+    deciding 1 on the side that its polarity gives."""
+    trips, polarity, base = map(np.asarray, (trips, polarity, base))
+    state = offsets.start((-base / 2).tolist(), reach)
+    currents = []
+    while (probe := offsets.next_probe(state)) is not None:
+        current = base + 2 * np.array(probe)
+        currents.append(current)
+        offsets.record(state, ((current - trips) * polarity > 0).astype(int).tolist())
+    return offsets.thresholds(state, currents)
+
+
+def test_known_trip_currents_are_found():
+    trips = [3e-6, -7e-6, 0.0, 12e-6]
+    polarity = [1, 1, -1, -1]
+    base = [40e-6, -25e-6, 1e-6, 0.0]
+    found, signs = run(trips, polarity, base)
+    resolution = 2 * 2 * 10e-6 / 2 ** offsets.BISECTIONS
+    assert found == pytest.approx(trips, abs=resolution)
+    assert signs == polarity
+
+
+def test_trip_beyond_reach_fails():
+    with pytest.raises(ValueError, match=r"comparators \[1\]"):
+        run([0.0, 30e-6], [1, 1], [0.0, 0.0])
+
+
+def test_short_search_fails():
+    state = offsets.start([0.0], 1e-6)
+    offsets.next_probe(state)
+    offsets.record(state, [0])
+    with pytest.raises(ValueError, match="ran 1 of"):
+        offsets.thresholds(state, [[0.0]])
+
+
+@pytest.mark.parametrize("bits", [[0], [0, 2], ["x", 1]])
+def test_bad_decisions_fail(bits):
+    state = offsets.start([0.0, 0.0], 1e-6)
+    offsets.next_probe(state)
+    with pytest.raises(ValueError):
+        offsets.record(state, bits)
