@@ -121,6 +121,7 @@ module gibfold_model (
     // Ladder
     // -----------------------------------------------------------------------
 
+    // VREFP - VREFN spans 34 LSB
     function automatic real lsb();
         return (vrefp - vrefn) / 34.0;
     endfunction
@@ -210,19 +211,19 @@ module gibfold_model (
         return value < 0.0 ? -value : value;
     endfunction
 
-    // Level where a function of x changes sign nearest to `near`, or a
-    // value beyond 1e6 when it does not within the window
+    // Level nearest transition j, within the window, where signal k (or its
+    // comparator's decision) changes sign, or 1e9 when it does not
     function automatic real crossing_level(int k, int j, int code, bit shifted, real window);
         real pitch, lower, upper, middle, best;
         real here, ahead, x;
         pitch = 0.125;
         best = 1.0e9;
         for (int n = 0; n < $rtoi(2.0 * window / pitch); n++) begin
-            x      = reference(j) - window + n * pitch;
-            here = level_function(k, x, code, shifted);
-            ahead  = level_function(k, x + pitch, code, shifted);
+            x     = reference(j) - window + n * pitch;
+            here  = level_function(k, x, code, shifted);
+            ahead = level_function(k, x + pitch, code, shifted);
             if ((here <= 0.0) != (ahead <= 0.0)) begin
-                lower  = x;
+                lower = x;
                 upper = x + pitch;
                 repeat (40) begin
                     middle = (lower + upper) / 2.0;
@@ -246,26 +247,13 @@ module gibfold_model (
     endfunction
 
     // vvp evaluates the folder equations too slowly for an 8,192-sample sine
-    // at 100 input events a period, so every signal is tabulated at start
-    // and interpolated. At 0.02 LSB the table is within 1e-4 uA of them.
+    // at 50 input events a period, so every signal is tabulated at start and
+    // interpolated. At 0.02 LSB the interpolation error is below 1e-4 LSB.
     localparam real TABLE_FROM   = -40.0;
     localparam real TABLE_PITCH  = 0.02;
     localparam int  TABLE_POINTS = 4001;
 
     real signal_table [COMPARATORS * TABLE_POINTS];
-
-    function automatic real tabulated(int k, real x);
-        real position, fraction;
-        int  n;
-        position = (x - TABLE_FROM) / TABLE_PITCH;
-        n = $rtoi($floor(position));
-        if (n < 0)
-            n = 0;
-        if (n > TABLE_POINTS - 2)
-            n = TABLE_POINTS - 2;
-        fraction = position - n;
-        return signal_table[k * TABLE_POINTS + n] * (1.0 - fraction) + signal_table[k * TABLE_POINTS + n + 1] * fraction;
-    endfunction
 
     // -----------------------------------------------------------------------
     // Comparators and trim
@@ -345,8 +333,9 @@ module gibfold_model (
         return u + (y - u) * $exp(-h / pole);
     endfunction
 
-    // One exponential an event serves all sixteen signals; the loop is
-    // written out because function calls dominate vvp's time here.
+    // One exponential an event serves all sixteen signals. The table lookup
+    // and the hold are written out, because function calls dominate vvp's
+    // time here.
     always @(fine_input) begin
         real x, u, h, a, slope, position, fraction;
         int  n;
