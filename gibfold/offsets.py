@@ -5,7 +5,7 @@
 import numpy as np
 
 WARM_UP     = 1
-BISECTIONS  = 9
+BISECTIONS  = 10
 
 
 def start(centres, reach):
