@@ -15,6 +15,9 @@ ENCODER = ROOT / "rtl" / "gibfold_encoder.sv"
 RESET_BENCH = ROOT / "tb" / "gibfold_encoder_reset_tb.sv"
 RESET_TOP = "gibfold_encoder_reset_tb"
 
+sys.path.insert(0, str(ROOT / "tb"))
+import run_encoder_bench  # noqa: E402
+
 
 class BenchError(Exception):
     pass
@@ -73,6 +76,14 @@ def reset_test(work, encoder=ENCODER):
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "encoder")
     figures = {"unknown_outputs": reset_test(work / "reset")}
+    try:
+        cases, failed = run_encoder_bench.model_cases(work / "model_cases")
+    except run_encoder_bench.BenchError as error:
+        raise BenchError(str(error)) from error
+    for line in failed:
+        print(line)
+    print(f"cases: {cases}")
+    figures["failures"] = len(failed)
     for name, value in figures.items():
         print(f"{name} = {value}")
 
