@@ -120,9 +120,13 @@ given below.
        but would be judged on the schematic core, so wiring resistance in
        the division array could be missed.
      - Serious
-     - Both rows stay open in signoff/pending as extracted-core items until
-       the zc and adc benches simulate the core extracted in the same run.
-     - signoff/pending
+     - The core is drawn (layout/gibfold_core.tcl) and has its layout key
+       in signoff/gibfold.toml, so zc, trim, noise, adc and the model
+       bench simulate the core extracted in the same run. The extraction
+       is capacitance only, so the array's wiring resistance was estimated
+       by hand (a few hundredths of an LSB, design notes section 6), and
+       the core's own crossing row in signoff/core.toml bounds its share.
+     - zc and adc benches, row core_crossing
    * - S3
      - A trim search over one 16 LSB window sees one crossing per
        comparator, while the trim fit needs all four.
