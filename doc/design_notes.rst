@@ -798,3 +798,87 @@ volt. The P and N units of a slice sit side by side on matching tracks, so
 most of this cancels in the differential current. The part that remains
 changes an interpolation weight by about 1 %, which moves a crossing by a
 few hundredths of an LSB.
+
+7. The real-number model
+========================
+
+model/gibfold_model.sv builds each folded signal from the ladder's tap
+levels, square-law folder pairs of one fold range and the (4 - i, i)
+division, with folder 3 crossed into folder 0. Each fold segment is moved
+so that its crossing lands on the transistors' crossing error, after the
+model's own systematic error is taken out. Each comparator adds its trim
+DAC's measured current at its code and subtracts its own current offset.
+One pole acts on the sixteen folded signals and on the coarse level, and
+the skew is a delay on the slower path. rtl/gibfold_encoder.sv is
+instantiated as it is.
+
+The model bench takes the parameters from one ngspice process a sample, on
+one netlist, in this order:
+
+1. a DC sweep of the input over +-35 LSB in 0.05 LSB steps, for the
+   crossings as zc finds them;
+2. a DC sweep of the code through behavioural bit sources, for every
+   slice's DAC current at all 32 codes;
+3. an AC run of slice 0 at transition 34, for the pole;
+4. the clock-low skew passes at transition 40, as in the adc bench;
+5. a clocked search of all sixteen comparators' trip currents at once: a
+   current source across each comparator's inputs, 0 V ammeters at the
+   inputs, and 13 cycles (one to warm up, two to set the reach and ten
+   bisections).
+
+Failures met while it was built, with their causes and fixes:
+
+- Evaluating the folder equations at every input event took 2 ms a
+  sample, so a 65,536-sample ramp ran 134 s. The signals are now tabulated
+  at 0.02 LSB at the start (interpolation error under 1e-4 LSB), and the
+  ramp takes about 14 s and the sine, at 50 events a period, about 45 s.
+  A hundred events a period moved the ideal model's SNDR by 0.01 dB and
+  doubled the time.
+- The first sample of the ramp was decided before the skew-delayed input
+  reached the fine path, which counted as one falling step. Records now
+  start 64 samples early.
+- At ss_cold the comparator offsets reached 15 uA against a search reach
+  of +-20 uA. The reach is now +-32 uA, with one more bisection.
+- The planted model fault was first to be the DAC's top bit drawn at half
+  its units, on the assumption that codes sit near 16 and trim it out. The
+  codes in fact spread from 7 to 25. Bit 3 drawn at half its units was
+  kept, because its steps at codes 7/8, 15/16 and 23/24 also lie near mid
+  code.
+
+The 48.8 MHz stretch SNDR (26.7 to 28.1 dB) is set by the pole, at 114 to
+130 MHz. Without the pole the same model gives 36.75 dB, and without the
+skew it stays at 28.0 dB. The pole is measured on the folded current and
+applied after the fold, while part of it (the preamplifier's) lies ahead
+of the fold in the circuit, so this figure is a pessimistic bound. The
+offset search does not repeat to better than 2.2 uA (about 0.28 LSB)
+between two runs of the same samples, which moved trim codes by up to 2
+and the residual by 0.04 LSB. The DC and AC runs agreed exactly.
+
+8. The encoder's flow
+=====================
+
+flow/encoder_flow.py takes the encoder through the stock OpenROAD flow on
+sky130_fd_sc_hd with the kit's slow (ss_100C_1v60) and fast (ff_n40C_1v95)
+views, a 5 % early and late derate on cells and nets, and a 100 MHz clock
+captured on the falling edge. The comparator inputs have input delays of
+3 ns max and 0 ns min against the rising edge, which leaves 2 ns of setup
+and 5 ns of hold. Port budgets count from the mean clock arrival at the
+registers, so the SDC is sourced again after the clock tree is built
+(SKIP_CTS_REPAIR_TIMING = 1 with a POST_CTS_TCL hook). The flow clears
+SDC_FILE before that step, so the hook reads the constraints under its own
+name, ENCODER_SDC. The stock KLayout DRC deck asks for four threads, so the
+script runs a copy set to one thread.
+
+The first run missed setup by 0.33 ns at the slow corner. The kit's full
+adders (fa_2) in the count of ones cost about 1.1 ns each there, and the
+path from the capture registers to the code registers took 9.7 ns, which
+resizing after the tree could not recover. With the adder map switched off
+(ADDER_MAP_FILE empty), ABC maps the count from plain gates, and the worst
+setup slack became 1.04 ns. The design has 229 cells after synthesis and
+2,462 um^2 routed at 36 % utilisation.
+
+The reset test asserts rst_n from an unknown level with the comparator
+inputs unknown, then with them at 0, releases rst_n between clock edges
+and samples the code eight times. A copy of the encoder whose output
+register has no reset gave 30 unknown bits, which shows that the test
+catches a missing reset.
