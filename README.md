@@ -75,16 +75,18 @@ needs the tools listed under Tools and the SKY130 PDK under `$PDK_ROOT`.
 in d_cosim) and prints the trim codes, the SNDR, the power and the sampled
 codes. It takes about 20 CPU-minutes.
 
-`make test` builds the netlists and the encoder and runs the Python tests.
-
-The test command, which CI calls, is:
+`make test` builds the netlists, the core's layout and the encoder, and runs
+the Python tests. It is the project's test command:
 
 ```
-bash .ci/run
+make test
 ```
 
-It installs what it needs, runs `make test`, and runs `signoff run` on every
-configuration in `signoff/`.
+`.ci/run` checks the tools, runs `make test`, and then runs `signoff run` on
+every configuration in `signoff/`.
+
+`make plots RUN=build/signoff/gibfold` redraws the datasheet's curves from a
+whole sign-off run's folder and the core's picture from its layout.
 
 ## Tools
 
@@ -92,8 +94,10 @@ The project needs `signoff`, the sign-off command installed on the project's
 machines (`signoff help`). Only a last line of `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`. It also needs xschem, ngspice 45 with its XSPICE code
-models, Icarus Verilog, GNU make, Python 3 with NumPy and pytest, and the
-SKY130 PDK under `$PDK_ROOT`.
+models, Icarus Verilog, Magic, netgen and KLayout for the core's layout,
+Yosys and the OpenROAD flow scripts under `$FLOW_HOME` for the encoder,
+GNU make, Python 3 with NumPy and pytest (and matplotlib for `make plots`),
+and the SKY130 PDK under `$PDK_ROOT`.
 
 ## Layout of the repository
 
@@ -101,9 +105,12 @@ SKY130 PDK under `$PDK_ROOT`.
 |---|---|
 | xschem/ | leaf schematics and xschemrc |
 | spice/ | front end, slice and converter levels above the leaves |
-| benches/ | ngspice decks, their post-processing, the converter bench |
-| gibfold/ | measurement package: crossings, cyclic decoding, trim fit, SNDR |
-| rtl/, tb/ | encoder, its d_cosim wrapper and its Icarus testbench |
-| signoff/ | limits, configuration and the pending list |
+| layout/ | Magic script that draws the core |
+| benches/ | ngspice decks, their post-processing, the converter, model, encoder and agreement benches |
+| gibfold/ | measurement package: crossings, cyclic decoding, trim fit, SNDR, model parameters |
+| model/ | real-number SystemVerilog model |
+| rtl/, tb/ | encoder, its d_cosim wrapper and its Icarus testbenches |
+| flow/ | the encoder's OpenROAD flow script, configuration and SDC |
+| signoff/ | limits, configurations and the pending list |
 | tests/ | pytest tests, cases and planted faults |
-| doc/ | design review record and design notes |
+| doc/ | datasheet, design review record, design notes, plots and their scripts |
