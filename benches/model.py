@@ -139,15 +139,16 @@ def wire_loads(path, nodes):
     return lines
 
 
-def slice_lines(k):
+def slice_lines(k, own_code=False):
     line = TRIM_LINE[k % 4]
     nodes = {"VBT": line, "VBC": "vbc", "INP": f"s{k}p", "INN": f"s{k}n", "VSS": "0"}
     loads = [f"{text.split()[0]}_{k} {' '.join(text.split()[1:])}"
              for text in wire_loads(ROOT / "spice" / "gibfold_slice.spice", nodes)]
+    bits = " ".join(f"bit{b}_{k}" if own_code else f"bit{b}" for b in range(5))
     return [
         f"va{k}p n{k}p o{k}p 0",
         f"va{k}n n{k}n o{k}n 0",
-        f"xtrim{k} vdd 0 bit0 bit1 bit2 bit3 bit4 n{k}p n{k}n {line} gibfold_trimdac",
+        f"xtrim{k} vdd 0 {bits} n{k}p n{k}n {line} gibfold_trimdac",
         f"iinj{k} n{k}p n{k}n dc 0",
         f"vi{k}p s{k}p n{k}p 0",
         f"vi{k}n s{k}n n{k}n 0",
@@ -166,10 +167,19 @@ def pwl(knots, scale):
     return "PWL(" + " ".join(f"{time:.6g} {level * scale:.6g}" for time, level in knots) + ")"
 
 
-def block_deck(folder, header, netlist, vdd):
+def code_bits(vdd, code, suffix=""):
+    return [f"bbit{b}{suffix} bit{b}{suffix} 0 v = {vdd} * (floor(({code} + 0.5) / {2 ** b}) "
+            f"- 2 * floor(({code} + 0.5) / {2 ** (b + 1)}))" for b in range(5)]
+
+
+def block_deck(folder, header, netlist, vdd, own_codes=False, after=()):
+    """The block runs' deck. With own_codes, slice k's code is v(code) + v(code{k}), so that
+    vcode{k} can move one slice; the lines in `after` run at the end of the control block."""
     outputs = " ".join(f"o{k}p o{k}n" for k in range(COMPARATORS))
-    bits = [f"bbit{b} bit{b} 0 v = {vdd} * (floor((v(code) + 0.5) / {2 ** b}) - 2 * floor((v(code) + 0.5) / {2 ** (b + 1)}))"
-            for b in range(5)]
+    bits = code_bits(vdd, "v(code)")
+    if own_codes:
+        for k in range(COMPARATORS):
+            bits += [f"vcode{k} code{k} 0 dc 0", *code_bits(vdd, f"v(code) + v(code{k})", f"_{k}")]
     search = f"shell {sys.executable} {Path(__file__).resolve()} --search {folder}"
     reads = "\n".join(f"  let b{k} = c{k}[last]" for k in range(COMPARATORS))
     echo = " ".join(f"$&b{k}" for k in range(COMPARATORS))
@@ -207,7 +217,7 @@ def block_deck(folder, header, netlist, vdd):
         "xclock vdd 0 clk clk_buf gibfold_clock_driver",
         "",
         "* Slices: core ammeter, trim DAC, injection, comparator ammeter, comparator",
-        *(line for k in range(COMPARATORS) for line in slice_lines(k)),
+        *(line for k in range(COMPARATORS) for line in slice_lines(k, own_codes)),
         "",
         "* Coarse comparators with their dummy DACs at mid code",
         "xmsbhi vdd 0 hip hin clk_buf msb_hi vbc gibfold_msb_comparator",
@@ -275,6 +285,7 @@ def block_deck(folder, header, netlist, vdd):
         "  let cycle = cycle + 1",
         "end",
         f"wrdata search.txt {' '.join(TOTAL)} {' '.join(BITS)}",
+        *after,
         "rusage time totiter accept",
         ".endc",
         ".end",
