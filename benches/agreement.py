@@ -149,7 +149,7 @@ def main():
     print(f"level_error_worst_signed_lsb = {errors[transition]:.4f}")
     print(f"level_error_rms_lsb = {np.sqrt(np.mean(np.square(list(errors.values())))):.4f}")
     print(f"levels_compared = {len(errors)}")
-    print(f"level_interpolation_max_lsb = {max(spread[j] for j in COMPARED):.5f}")
+    print(f"level_interpolation_max_lsb = {max(spread[j] for j in COMPARED):.2e}")
     print(f"cpu_minutes = {cpu / 60:.2f}")
 
 
