@@ -882,3 +882,30 @@ inputs unknown, then with them at 0, releases rst_n between clock edges
 and samples the code eight times. A copy of the encoder whose output
 register has no reset gave 30 unknown bits, which shows that the test
 catches a missing reset.
+
+9. Agreement of the model with the transistors
+==============================================
+
+benches/agreement.py reuses the model bench's block deck in one ngspice
+process at tt without mismatch. After the clocked offset search, a shell
+step fits the model from that run's records, computes the trim codes and
+gets the model's trip levels from Icarus. It then sets each slice's code
+source with alter lines, zeroes the injection sources and sweeps the input
+at DC with CLK low from -34.5 to +33.5 LSB in 0.05 LSB steps (1,361
+points). A transistor transition level is where a comparator's
+differential input current (core plus trim DAC) crosses that comparator's
+measured trip current. The crossing nearest the ideal level within 4 LSB
+is taken by linear interpolation, and a cubic through the four neighbouring
+points agreed with it to 4e-6 LSB. The 64 levels compared are transitions
+0 to 63. The model also gives transition -1, one LSB below full scale,
+which is not compared. The search's stop points are deleted before the
+trimmed sweep, because they would also halt a DC sweep.
+
+The model and the transistors use the same offset measurement, so the
+search's run-to-run spread of about 2 uA cancels, and the figure tests the
+model's fold shape between crossings and the trim current's dependence on
+level. In its first run at tt (`signoff sim` on the agreement branch, 8.44
+CPU-minutes) the largest gap was 0.0049 LSB, at transition 40. The trim
+codes moved the transistor levels by up to 0.39 LSB, the model and the
+transistors differed by at most 0.011 LSB before trim, and after trim the
+transistor levels lay within 0.255 LSB of ideal.
