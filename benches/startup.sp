@@ -70,7 +70,7 @@ vspread spread_marker 0 {spread_start}
 set num_threads=1
 save vdd ramp_marker stop_marker spread_marker
 + @m.xadc.xfront.xpre5.xm5.msky130_fd_pr__nfet_01v8[id]
-+ @m.xadc.xfront.xcore.xmt1_1.msky130_fd_pr__nfet_01v8[id]
++ @m.xadc.xfront.xmsbhi.xmt.msky130_fd_pr__nfet_01v8[id]
 + @m.xadc.xfront.xbias.xmp5.msky130_fd_pr__pfet_01v8[id]
 + @m.xadc.xslice3.xtrim.xmu0.msky130_fd_pr__nfet_01v8[id]
 + @m.xadc.xfront.xbias.xmn9.msky130_fd_pr__nfet_01v8[id]
@@ -78,7 +78,9 @@ save vdd ramp_marker stop_marker spread_marker
 run
 
 let preamp = @m.xadc.xfront.xpre5.xm5.msky130_fd_pr__nfet_01v8[id]
-let folder = @m.xadc.xfront.xcore.xmt1_1.msky130_fd_pr__nfet_01v8[id]
+* Folder-type tail: the MSB path's has the core tails' size and gate, and
+* keeps its name, which the extracted core's devices do not
+let folder = @m.xadc.xfront.xmsbhi.xmt.msky130_fd_pr__nfet_01v8[id]
 let cascode = @m.xadc.xfront.xbias.xmp5.msky130_fd_pr__pfet_01v8[id]
 let trim = @m.xadc.xslice3.xtrim.xmu0.msky130_fd_pr__nfet_01v8[id]
 let vbc = @m.xadc.xfront.xbias.xmn9.msky130_fd_pr__nfet_01v8[id]

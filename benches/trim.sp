@@ -108,23 +108,18 @@ option numdgt=10
 * folder 0 (transition 26). The ramp starts at -6 LSB, so the hold source
 * adds the rest. Bracketed device names cannot be read with @, so each
 * device is shown by name and the post script pairs the names with the values.
+* The core is the extraction of its layout, whose 340 devices are numbered
+* X0 to X339. The post script names each one from its nets in cells.spice.
 foreach point -31 31 -6
   alter vhold dc = ($point + 6) * 15.625m
   op
   echo "point $point" >> margins.txt
-  foreach f 0 1 2 3
-    foreach p 0 1 2 3 4
-      foreach d xma xmb xmt
-        echo "device core.{$d}{$f}_{$p}" >> margins.txt
-        show m.xfront.xcore.{$d}{$f}_{$p}.msky130_fd_pr__nfet_01v8 : id vds vdsat >> margins.txt
-      end
-    end
-    foreach s p n
-      foreach u 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-        echo "device core.xmd{$f}{$s}[{$u}]" >> margins.txt
-        show m.xfront.xcore.xmd{$f}{$s}[{$u}].msky130_fd_pr__nfet_01v8 : id vds vdsat >> margins.txt
-      end
-    end
+  let device = 0
+  while device < 340
+    set index = $&device
+    echo "device core.x$index" >> margins.txt
+    show m.xfront.xcore.x{$index}.msky130_fd_pr__nfet_01v8 : id vds vdsat >> margins.txt
+    let device = device + 1
   end
   foreach q pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 pre8 pre9 pre10 pre11 pre12 pre13 pre14 pre15 prehi prelo replica0 replica1 replica2 replica3 premsbhi premsblo
     foreach d xm1 xm2 xm3 xm4 xm5 xm6
@@ -151,7 +146,8 @@ foreach point -31 31 -6
     end
   end
 end
-let tail_current = @m.xfront.xcore.xmt2_1.msky130_fd_pr__nfet_01v8[id]
+* The MSB path's tail has the folder tails' size and gate, and a name
+let tail_current = @m.xfront.xmsbhi.xmt.msky130_fd_pr__nfet_01v8[id]
 print tail_current > headroom.txt
 alter vhold dc = 0
 

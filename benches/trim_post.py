@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from gibfold.crossings import zero_crossings  # noqa: E402
-from gibfold.headroom import margins, read_margins, worst  # noqa: E402
+from gibfold.headroom import core_names, margins, read_margins, rename_core, worst  # noqa: E402
 
 LSB = 15.625e-3
 CODES = 32
@@ -67,7 +67,9 @@ CLASSES = (
 
 def headroom(folder):
     """Least saturation margin in mV, overall and by device class, with the worst device."""
-    judged = margins(read_margins((folder / "margins.txt").read_text()))
+    points = read_margins((folder / "margins.txt").read_text())
+    points = rename_core(points, core_names((folder / "cells.spice").read_text()))
+    judged = margins(points)
     figures = {}
     for name, pattern in CLASSES:
         picked = {key: value for key, value in judged.items() if re.search(pattern, key[1])}

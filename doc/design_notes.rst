@@ -216,6 +216,20 @@ its sheet: the OUTP load of the preamp cell drawn at L = 42.5 um instead of
 47.2 um. A unit wired to the wrong output is planted in the layout script
 instead, and LVS catches it.
 
+1.19 Benches read core devices by their schematic names
+-------------------------------------------------------
+
+Once the core was simulated from its extraction, the start-up, bias and
+trim benches stopped at their first probe of a core device
+(xcore.xmt1_1 and the like), because the extraction numbers its devices
+X0 to X339 and draws each tail as six fingers. This was seen in the
+crossed-corner start-up runs before any CI run. The start-up and bias
+benches now read the MSB path's tail, which has the core tails' size and
+gate and keeps its name. The trim bench shows the core's 340 devices by
+number, and its post script names each one from its nets in the run's
+cells.spice (gibfold/headroom.py, core_names), so the headroom row still
+covers every pair, tail finger and division unit of the drawn core.
+
 2. Limits and their attempts
 ============================
 

@@ -109,3 +109,77 @@ def worst(judged):
     """The least margin, with its point and device."""
     (point, device), margin = min(judged.items(), key=lambda item: (item[1], item[0][0], item[0][1]))
     return margin, point, device
+
+
+# ---------------------------------------------------------------------------
+# Names of the extracted core's devices
+# ---------------------------------------------------------------------------
+
+def core_names(netlist):
+    """Schematic-style names of the extracted core's devices, as {"core.x12": "core.xma1_4", ...}.
+
+    The extraction numbers its devices X0, X1 and so on. Each one is named
+    here from its nets: a tail has VTAIL on its gate and drains a tail node
+    tf<f>_<p>; a pair device sits on a tail node with a P input (or VSS) on
+    MA's gate and an N input (or VCAS) on MB's; a division unit has VCAS on
+    its gate and a folder output on its source. Tail fingers and units get
+    a running index. Dummies, with every terminal on VSS, are left out.
+    """
+    lines = netlist.splitlines()
+    try:
+        start = next(n for n, line in enumerate(lines) if re.match(r"\.subckt\s+gibfold_core\s", line, re.I))
+    except StopIteration:
+        raise ValueError("the netlist holds no gibfold_core") from None
+    names, count = {}, {}
+    for line in lines[start + 1:]:
+        if re.match(r"\.ends", line, re.I):
+            break
+        words = line.split()
+        if not words or not words[0][0] in "Xx":
+            continue
+        if len(words) < 6:
+            raise ValueError(f"cannot read core device line: {line}")
+        device, drain, gate, source = words[0].lower(), words[1], words[2], words[3]
+        ends = {drain, source}
+        tail = next((re.fullmatch(r"tf(\d)_(\d)", net) for net in ends if re.fullmatch(r"tf(\d)_(\d)", net)), None)
+        output = next((re.fullmatch(r"f([pn])(\d)", net) for net in ends if re.fullmatch(r"f([pn])(\d)", net)), None)
+        if ends | {gate} == {"VSS"}:
+            continue
+        if gate == "VTAIL" and tail:
+            base = f"core.xmt{tail[1]}_{tail[2]}"
+        elif tail and output and (gate.endswith("P") or gate == "VSS"):
+            base = f"core.xma{tail[1]}_{tail[2]}"
+        elif tail and output and (gate.endswith("N") or gate == "VCAS"):
+            base = f"core.xmb{tail[1]}_{tail[2]}"
+        elif gate == "VCAS" and output:
+            base = f"core.xmd{output[2]}{output[1]}"
+        else:
+            raise ValueError(f"core device {words[0]} has no known role: {line}")
+        if base.startswith(("core.xmt", "core.xmd")):
+            index = count.get(base, 0)
+            count[base] = index + 1
+            names[f"core.{device}"] = f"{base}[{index}]" if base.startswith("core.xmd") else f"{base}.{index}"
+        else:
+            if base in names.values():
+                raise ValueError(f"two core devices are both {base}")
+            names[f"core.{device}"] = base
+    if not names:
+        raise ValueError("gibfold_core holds no device")
+    return names
+
+
+def rename_core(points, names):
+    """Operating points with the extracted core's devices renamed and its dummies dropped."""
+    renamed = {}
+    for point, devices in points.items():
+        renamed[point] = {}
+        for device, values in devices.items():
+            if re.fullmatch(r"core\.x\d+", device):
+                if device in names:
+                    renamed[point][names[device]] = values
+                continue
+            renamed[point][device] = values
+        shown = {device for device in devices if re.fullmatch(r"core\.x\d+", device)}
+        if shown and set(names) - shown:
+            raise ValueError(f"point {point:g} lacks core devices {sorted(set(names) - shown)[:3]}")
+    return renamed

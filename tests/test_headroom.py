@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from gibfold import headroom
 from gibfold.headroom import margins, pair_transition, read_margins, worst
 
 CASES = Path(__file__).parent / "cases"
@@ -71,3 +72,47 @@ def test_empty_input_fails():
 def test_device_before_point_fails():
     with pytest.raises(ValueError, match="before any point"):
         read_margins("device core.xmt0_0\n")
+
+
+# ---------------------------------------------------------------------------
+# Extracted core names
+# ---------------------------------------------------------------------------
+
+CORE = """* extracted
+.subckt gibfold_core VSS VTAIL VCAS IN0P IN0N INHIP OUT0P
+X0 tf0_4 INHIP fp0 VSS sky130_fd_pr__nfet_01v8 w=9 l=0.7
+X1 fn1 VCAS tf1_4 VSS sky130_fd_pr__nfet_01v8 w=9 l=0.7
+X2 tf2_0 VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1.3
+X3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4
+X4 OUT0P VCAS fp0 VSS sky130_fd_pr__nfet_01v8 w=16 l=4
+X5 VSS VTAIL tf2_0 VSS sky130_fd_pr__nfet_01v8 w=10 l=1.3
+X6 fp1 VSS tf1_4 VSS sky130_fd_pr__nfet_01v8 w=9 l=0.7
+.ends
+"""
+
+
+def test_core_names_from_nets():
+    names = headroom.core_names(CORE)
+    assert names == {"core.x0": "core.xma0_4", "core.x1": "core.xmb1_4", "core.x2": "core.xmt2_0.0",
+                     "core.x4": "core.xmd0p[0]", "core.x5": "core.xmt2_0.1", "core.x6": "core.xma1_4"}
+
+
+def test_core_names_reject_unknown_device():
+    with pytest.raises(ValueError, match="no known role"):
+        headroom.core_names(CORE.replace("X4 OUT0P VCAS fp0", "X4 OUT0P IN0P OUT0P"))
+
+
+def test_core_names_need_the_core():
+    with pytest.raises(ValueError, match="no gibfold_core"):
+        headroom.core_names("* nothing\n")
+
+
+def test_rename_core_drops_dummies_and_needs_every_device():
+    names = headroom.core_names(CORE)
+    values = {"id": 1e-5, "vds": 0.3, "vdsat": 0.1}
+    points = {-31.0: {f"core.x{n}": dict(values) for n in range(7)} | {"pre0.xm1": dict(values)}}
+    renamed = headroom.rename_core(points, names)
+    assert set(renamed[-31.0]) == set(names.values()) | {"pre0.xm1"}
+    del points[-31.0]["core.x4"]
+    with pytest.raises(ValueError, match="lacks core devices"):
+        headroom.rename_core(points, names)
