@@ -8,7 +8,8 @@ gibfold design notes
 Each entry gives what failed, its cause and the fix. The figures of
 entries 1.10 to 1.15, of attempts 4 and 5 in section 2.1 and of sections
 2.2, 2.3, 4 and 5 come from `signoff sim` runs of single benches on the
-working tree while the design changed, all on the schematic. The figures
+working tree while the design changed, all on the schematic except the zc
+and noise runs of section 5, which used the extracted core. The figures
 of the converter as it stands are in the README, from one CI run.
 
 1.1 End pairs had no drive
@@ -676,7 +677,7 @@ The bias loops' and the front end's shortest benches were run once outside CI at
 the specification's ranges allow, from a configuration that adds four
 corners to the locked ones (ss, 1.71 V, 85 C; ff, 1.71 V, -40 C; tt with
 high resistors and capacitors; tt with low ones), with `signoff sim` on the
-working tree. The table gives the figures.
+working tree. The table below gives the stability and trim figures.
 
 .. list-table::
    :header-rows: 1
@@ -717,10 +718,78 @@ working tree. The table gives the figures.
      - 114.1 mV
      - 117.8 uA
 
-The stability and trim benches met all their rows at these corners, and
-the start-up, zc, noise and adc benches were not run there. The stability
-runs at ss and ff were made with the servo's dominant capacitors
+The stability and trim benches met all their rows at these corners. The
+stability runs at ss and ff were made with the servo's dominant capacitors
 at 28 x 28 um, before they were cut to 24 x 24 um for the start-up row.
+
+The start-up, zc and noise benches were later run once at each of the same
+four corners, with one run for each bench and corner, from a scratch copy of
+signoff/gibfold.toml with the four corners added::
+
+    signoff sim -j 1 build/crossed.toml zc --corner CORNER --samples 0
+    signoff sim -j 1 build/crossed.toml noise --corner CORNER --samples 0
+    signoff sim -j 1 build/crossed.toml startup --corner CORNER --samples 0 --schematic
+
+The zc bench ran without mismatch, so its figure is the nominal worst
+crossing error. The zc and noise runs used the extracted core. The start-up
+bench ran its own four combinations at each corner (-40 and 85 C, 10 ns
+and 10 us supply ramps), so the corner's temperature does not enter its
+figures. The adc bench was not run at these corners. The table below gives
+the figures, with the worst settling and reference start-up times and the
+least folder tail over the four combinations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Start-up settling
+     - Folder tail, equal references
+     - Reference start-up
+     - Worst crossing error, nominal
+     - Input noise
+   * - ss, 1.71 V, 85 C
+     - 856.9 ns
+     - 22.9 uA
+     - 214.9 ns
+     - 0.190 LSB
+     - 0.047 LSB
+   * - ff, 1.71 V, -40 C
+     - 686.4 ns
+     - 38.7 uA
+     - 206.5 ns
+     - 0.209 LSB
+     - 0.032 LSB
+   * - tt, high R and C, 27 C
+     - 805.3 ns
+     - 27.1 uA
+     - 195.2 ns
+     - 0.181 LSB
+     - 0.038 LSB
+   * - tt, low R and C, 27 C
+     - 704.2 ns
+     - 40.0 uA
+     - 193.1 ns
+     - 0.215 LSB
+     - 0.042 LSB
+
+Every start-up and noise figure meets its row. The nominal crossing
+errors are within 0.02 LSB of the 0.195 LSB that zc gives with the
+extracted core at tt (section 6), so most of the 0.6 LSB of the
+zero_crossing row is still left for mismatch, which was not run here.
+
+The start-up figures come from the schematic core, because the start-up bench cannot run on the extracted one. It reads
+the folder tail current from the schematic's device XMT1_1 in gibfold_core,
+and Magic's extraction names the tail's six 10 um fingers X0, X1 and so on.
+With the extracted core every start-up run therefore ended with an ngspice
+error, and the sign-off tool voided it and left the three start-up rows
+unmeasured. These extracted runs were made at ss and ff, and each was
+stopped during its last combination (85 C, 10 us ramp). In the other three
+combinations at both corners the reference start-up time was within
+0.03 ns of the schematic core's.
+
+The noise run at ff and -40 C needed dynamic gmin stepping at each of its
+operating points and took about three times as long as at the other
+corners, but it converged at the crossing as elsewhere.
 
 6. The drawn core
 =================
