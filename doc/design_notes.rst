@@ -799,7 +799,9 @@ error, and the sign-off tool voided it and left the three start-up rows
 unmeasured. These extracted runs were made at ss and ff, and each was
 stopped during its last combination (85 C, 10 us ramp). In the other three
 combinations at both corners the reference start-up time was within
-0.03 ns of the schematic core's.
+0.03 ns of the schematic core's. The bench has since been changed to
+read the MSB path's tail instead (section 1.19), and these crossed-corner
+runs were not repeated.
 
 The noise run at ff and -40 C needed dynamic gmin stepping at each of its
 operating points and took about three times as long as at the other
