@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import trim_post  # noqa: E402
+from gibfold import linearity  # noqa: E402
 
 DOC = ROOT / "doc"
 SIZE = (5.0, 3.2)
@@ -99,19 +100,20 @@ def spectrum(run, where):
 
 def model_transfer(run, where):
     folder = run_folder(run, "model", where)
-    path = folder / "histogram.txt"
+    path = folder / "trimmed" / "ramp.txt"
     if not path.is_file():
         sys.exit(f"{path} is missing")
-    hits = np.loadtxt(path, ndmin=1)
-    inner = hits[1:-1]
-    dnl = inner / inner.mean() - 1
-    edges = np.concatenate([[0.0], np.cumsum(inner / inner.mean())])
+    codes = np.loadtxt(path, ndmin=1)
+    differential = linearity.dnl(codes)
+    integral = np.cumsum(differential) - differential / 2
+    integral -= np.linspace(integral[0], integral[-1], integral.size)
+    inner = np.arange(1, 63)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.5), sharex=True)
-    upper.step(np.arange(1, 63), edges[:-1] - np.arange(62), where="mid")
+    upper.plot(inner, integral, marker=".")
     upper.set_ylabel("INL (LSB)")
     upper.grid(True, alpha=0.3)
-    upper.set_title(f"Model after trim, {where.replace('_', ' ')}, 65,536-sample histogram", fontsize=9)
-    lower.bar(np.arange(1, 63), dnl, width=0.8)
+    upper.set_title(f"Model after trim, {where.replace('_', ' ')}, 65,536-sample ramp", fontsize=9)
+    lower.bar(inner, differential, width=0.8)
     lower.set_xlabel("code")
     lower.set_ylabel("DNL (LSB)")
     lower.grid(True, alpha=0.3)
