@@ -3,9 +3,10 @@
 # results_table.py: datasheet results table from a sign-off run
 # ---------------------------------------------------------------------------
 
-# Prints an RST list-table of every row in RUN/spec/values.csv (default
-# build/signoff/gibfold), with its limit from the configurations. The
-# datasheet's results tables are this script's output.
+# Prints a table of every row in RUN/spec/values.csv (default
+# build/signoff/gibfold), with its limit from the configurations, as an RST
+# list-table or (--markdown) a Markdown table. The datasheet's and the
+# README's results tables are this script's output.
 
 import argparse
 import csv
@@ -37,6 +38,8 @@ def bound(spec):
     if "max" in spec:
         parts.append(f"<= {spec['max']:g}")
     text = " and ".join(parts)
+    if spec.get("unit"):
+        text += f" {spec['unit']}"
     if spec.get("statistic"):
         text = f"{spec['statistic']} {text}"
     if spec.get("stretch"):
@@ -65,6 +68,8 @@ def corners(places):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "gibfold")
+    parser.add_argument("--markdown", action="store_true")
+    parser.add_argument("--rows", nargs="*", help="only these rows, in the run's order")
     options = parser.parse_args()
     path = options.run / "spec" / "values.csv"
     if not path.is_file():
@@ -79,25 +84,33 @@ def main():
             netlists[record["row"]] = record["netlist"]
 
     specs = limits()
-    print(".. list-table::")
-    print("   :header-rows: 1")
-    print()
-    for cell in ("Row", "Limit", "Figure", "Runs", "Corners", "Source"):
-        print(f"   {'*' if cell == 'Row' else ' '} - {cell}")
+    header = ("Row", "Limit", "Figure", "Runs", "Corners", "Source")
+    table = []
     for row, found in values.items():
         if row not in specs:
             sys.exit(f"{path}: row {row} is in no configuration")
+        if options.rows and row not in options.rows:
+            continue
         spec = specs[row]
         unit = f" {units[row]}" if units[row] else ""
         low, high = min(found), max(found)
         figure = f"{low:g}{unit}" if low == high else f"{low:g} to {high:g}{unit}"
-        print(f"   * - {row}")
-        print(f"     - {bound(spec)}")
-        print(f"     - {figure}")
-        print(f"     - {len(found)}")
-        print(f"     - {corners(places[row])}")
-        print(f"     - {source(spec, netlists[row])}")
+        table.append((row, bound(spec), figure, str(len(found)), corners(places[row]),
+                      source(spec, netlists[row])))
 
+    if options.markdown:
+        print("| " + " | ".join(header) + " |")
+        print("|" + "---|" * len(header))
+        for cells in table:
+            print("| " + " | ".join(cells) + " |")
+        return
+    print(".. list-table::")
+    print("   :header-rows: 1")
+    print()
+    for cells in [header, *table]:
+        print(f"   * - {cells[0]}")
+        for cell in cells[1:]:
+            print(f"     - {cell}")
 
 if __name__ == "__main__":
     main()
