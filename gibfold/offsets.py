@@ -50,9 +50,9 @@ def record(state, bits):
     bits = [int(bit) for bit in bits]
     if len(bits) != len(state["centres"]) or any(bit not in (0, 1) for bit in bits):
         raise ValueError(f"expected {len(state['centres'])} decisions of 0 or 1, got {bits}")
-    probe = state["pending"]
+    probe = list(state["pending"])
     cycle = len(state["log"])
-    state["log"].append([probe, bits])
+    state["log"].append([list(probe), bits])
     state["pending"] = None
 
     if cycle == WARM_UP:
@@ -81,8 +81,9 @@ def thresholds(state, currents):
     """Trip current of every comparator (A) and its polarity.
 
     currents[cycle][k] is comparator k's input current measured just before
-    the edge of that cycle. The trip lies midway between the currents of the
-    last probes on either side. Polarity +1 means the bit is 1 above it.
+    the edge of that cycle. The trip is the current, on a line fitted to the
+    searched probes, at the midpoint of the last probes on either side.
+    Polarity +1 means the bit is 1 above it.
     """
     if state.get("polarity") is None or len(state["log"]) < cycles():
         raise ValueError(f"the search ran {len(state['log'])} of {cycles()} cycles")
@@ -90,11 +91,16 @@ def thresholds(state, currents):
     if currents.shape[0] < cycles() or currents.shape[1] != len(state["centres"]):
         raise ValueError(f"expected currents of {cycles()} cycles by {len(state['centres'])} comparators, "
                          f"got shape {currents.shape}")
+    # The last bracket is a few tens of nA wide, less than the input
+    # current's cycle-to-cycle settling error, so the two currents at its
+    # ends can come out in either order. The trip injection is therefore
+    # mapped through a straight line fitted to every probe after warm-up.
+    probes = np.array([probe for probe, _ in state["log"]], dtype=float)
+    searched = slice(WARM_UP, cycles())
     trips = []
     for k in range(len(state["centres"])):
-        below = currents[state["lower_cycle"][k], k]
-        above = currents[state["upper_cycle"][k], k]
-        if (above - below) * (state["upper"][k] - state["lower"][k]) <= 0:
+        slope, offset = np.polyfit(probes[searched, k], currents[searched, k], 1)
+        if not slope > 0:
             raise ValueError(f"comparator {k}: the measured input current does not follow the injection")
-        trips.append((below + above) / 2)
+        trips.append(float(slope * (state["lower"][k] + state["upper"][k]) / 2 + offset))
     return trips, list(state["polarity"])

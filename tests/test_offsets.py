@@ -50,3 +50,18 @@ def test_bad_decisions_fail(bits):
     offsets.next_probe(state)
     with pytest.raises(ValueError):
         offsets.record(state, bits)
+
+
+def test_settling_error_in_the_last_bracket_is_tolerated():
+    # Measured currents carry a 50 nA error of either sign, more than the
+    # last bracket's width, so its two ends may read in the wrong order
+    trips, polarity, base = np.array([3e-6, -7e-6]), np.array([1, -1]), np.array([40e-6, 0.0])
+    state = offsets.start((-base / 2).tolist(), 10e-6)
+    error = np.resize([50e-9, -50e-9], (offsets.cycles(), 2))
+    currents = []
+    while (probe := offsets.next_probe(state)) is not None:
+        current = base + 2 * np.array(probe)
+        currents.append(current + error[len(currents)])
+        offsets.record(state, ((current - trips) * polarity > 0).astype(int).tolist())
+    found, _ = offsets.thresholds(state, currents)
+    assert found == pytest.approx(trips.tolist(), abs=0.1e-6)

@@ -59,7 +59,7 @@ def source(spec, netlist):
 def corners(places):
     names = []
     for place in places:
-        name = place.split()[0]
+        name = place.split()[0].rstrip(",")
         if name not in names:
             names.append(name)
     return ", ".join(names)
@@ -94,7 +94,7 @@ def main():
         spec = specs[row]
         unit = f" {units[row]}" if units[row] else ""
         low, high = min(found), max(found)
-        figure = f"{low:g}{unit}" if low == high else f"{low:g} to {high:g}{unit}"
+        figure = f"{low:.4g}{unit}" if low == high else f"{low:.4g} to {high:.4g}{unit}"
         table.append((row, bound(spec), figure, str(len(found)), corners(places[row]),
                       source(spec, netlists[row])))
 
