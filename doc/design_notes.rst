@@ -534,10 +534,12 @@ The sine cycle keeps about 113 time points with the encoder against about
 ---------------------
 
 The table below gives each bench's time a run in the CI run of commit
-48df20a, in a clean clone with every run of the sign-off going at once on
-the eight cores. Each ngspice run is one thread, so its wall time is taken
-as its CPU time, from its run folder's file times (the adc bench prints its
-own CPU minutes). The spec check took 1,630 s and the whole CI 29 minutes.
+983253e, in a clean clone with every run of the sign-off going at once on
+the eight cores, with the core drawn and extracted. Each ngspice run is one
+thread, so its wall time is taken as its CPU time, from its run folder's
+file times. The adc, model and agreement benches print their own CPU
+minutes, and the flow runs on two threads, so its figure is wall minutes.
+The spec check took 2,480 s and the whole CI 65 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -548,47 +550,82 @@ own CPU minutes). The spec check took 1,630 s and the whole CI 29 minutes.
      - CPU minutes
    * - adc, ss_cold
      - 2
-     - 21.6 and 22.0
-     - 43.5
+     - 25.9 to 25.9
+     - 52
    * - adc, tt and ff_hot
      - 4
-     - 19.4 to 20.8
-     - 79.9
-   * - trim (ss_cold at -40 C)
-     - 9
-     - 3.4
-     - about 31
-   * - startup, 10 us ramp (ss_cold)
+     - 22.6 to 23.6
+     - 93
+   * - model
      - 6
-     - 5.7
-     - about 34
-   * - startup, 10 ns ramp (ss_cold)
+     - 6.6 to 7.7
+     - 43
+   * - agreement (tt)
+     - 1
+     - 5.9
      - 6
-     - 1.1
-     - about 7
-   * - stability (ss_cold)
+   * - trim
      - 9
-     - 1.2 to 1.5
-     - about 12
+     - 3.4 to 4.8
+     - 35
+   * - startup, 10 us ramp
+     - 6
+     - 6.6 to 7.4
+     - 42
+   * - startup, 10 ns ramp
+     - 6
+     - 1.2 to 1.6
+     - 9
+   * - stability
+     - 9
+     - 0.5 to 1.9
+     - 10
    * - zc (tt)
      - 8
-     - 1.7
-     - about 13
-   * - zc, planted fault re-run
-     - 8
-     - 1.7
-     - about 13
-   * - noise (ss_cold)
+     - 1.8 to 1.9
+     - 15
+   * - noise
      - 3
-     - 1.2
-     - about 4
+     - 0.6 to 1.9
+     - 3
    * - bias (tt)
      - 10
+     - 0.2 to 0.5
+     - 2
+   * - flow (two threads, wall time)
+     - 1
+     - 5.1
+     - 5
+   * - encoder
+     - 1
+     - 0.2
+     - 0
+   * - fault re-run: zc (preamp load)
+     - 8
+     - 1.8 to 2.1
+     - 16
+   * - fault re-run: model (trim DAC bit 3)
+     - 6
+     - 6.6 to 8.1
+     - 43
+   * - fault re-run: encoder (top bubble)
+     - 1
      - 0.1
-     - about 1
+     - 0
 
-The total is about 238 CPU-minutes, about 30 minutes on eight cores when
-packed, in line with the 27 minutes that the spec check took.
+The total is about 373 CPU-minutes, about 47 minutes on eight cores
+when packed. The whole CI took longer, because the planted faults run
+after the spec check and the model fault re-ran the model bench one corner
+at a time (two runs at once). The CI therefore misses its budget of 45
+minutes, and the item ci_run_time stays in signoff/pending. No bench was
+cut and checked against a reference run for it in this change. The levers
+left are the adc bench's search process (its clock-low ramps and clocked
+search, 13 to 16 minutes a run), the start-up bench's 10 us ramps, and the
+model bench's block runs, which the model fault runs again.
+
+The earlier CI run of commit 48df20a, on the schematic core and without
+the model, the agreement bench or the flow, took 29 minutes (spec check
+1,630 s), with adc runs of 19.4 to 22.0 minutes.
 
 3.5 The first converter
 -----------------------

@@ -88,7 +88,7 @@ bench or run that covers it.
        a hold margin of about 0.1 ns at ff_hot that d_cosim cannot show.
      - Minor
      - Capture on the falling edge of CLK_BUF, input delays in the SDC.
-     - encoder flow (not built yet)
+     - flow bench (worst_slack_ns, hold at the fast corner), row encoder_slack
 
 2. Second review cases
 ======================
@@ -192,13 +192,15 @@ severity, fix and the bench that covers it.
      - Serious
      - Skew held under 0.4 ns at every corner. Encoder bench cases at codes
        28 to 35 with the coarse bits skewed by up to 4 LSB.
-     - adc bench (skew_ns), encoder bench (not built yet)
+     - adc bench (skew_ns), encoder bench (failures), row encoder_bench
    * - R15
      - The whole-converter bench took an hour a run.
      - Serious
      - Trip levels from a clock-low ramp and a short clocked search without
-       the encoder, and the sine in a second process with the encoder.
-     - design notes (CPU minutes of every bench)
+       the encoder, and the sine in a second process with the encoder. With
+       the extracted core, the model and the agreement bench the whole CI
+       still exceeds its budget, which stays open as ci_run_time.
+     - design notes (CPU minutes of every bench), signoff/pending
    * - R16
      - The bias benches loaded the bias lines with fewer devices than the
        converter has, and the start-up bench did not meter VBC.

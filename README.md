@@ -16,6 +16,12 @@ of the loads' kind, so their load drop equals the reference difference at
 every corner, and a range servo sets the folder tails so that the fold's
 full-switching range stays near 5.8 LSB.
 
+The core (folders and division array) is drawn in Magic by a script and
+simulated from its extraction. A real-number SystemVerilog model, whose
+parameters come from block runs of the transistors at the same corner and
+sample, carries the long records (histogram, 48.8 MHz spectrum), and the
+encoder goes through the stock OpenROAD flow on sky130_fd_sc_hd.
+
 ## Block diagram
 
 ```
@@ -28,42 +34,61 @@ CLK ──> clock driver ──> 18 comparators, encoder
 
 ## Results
 
-The figures below come from one `.ci/run` of commit 48df20a in a clean
-clone (`signoff run signoff/gibfold.toml`, 29 minutes on eight cores), on
-the schematic: xschem netlists with estimated wire loads. Nothing is drawn
-or extracted yet, and the model does not exist yet. Mismatch samples use
-the kit's statistical models with the tool's fixed seeds. ngspice's devices
-are silent in a transient, so each SNDR holds a noise estimate from .noise
-(0.028 to 0.051 LSB rms), added as power.
+The figures below come from one `.ci/run` of commit 983253e in a clean
+clone (65 minutes on eight cores), generated from its
+`build/signoff/gibfold/spec/values.csv` by `doc/plots/results_table.py
+--markdown`. The core (folders and division array) is the extraction of
+its layout in every bench that holds it, and the other analog blocks are
+schematics with estimated wire loads. Mismatch samples use the kit's
+statistical models with the tool's fixed seeds. ngspice's devices are
+silent in a transient, so each SNDR holds a noise estimate from .noise,
+added as power. The datasheet, doc/datasheet.rst, gives the same run in
+more detail.
 
-| Row | Limit | Figure | Corners | Source |
-|---|---|---|---|---|
-| zero_crossing | <= 0.6 LSB | 0.160 to 0.337 LSB, 8 samples | tt | schematic |
-| trim_span | >= 3 LSB | 2.94 to 3.59 LSB, missed at ss_cold and -40 C | every corner, -40, 27 and 85 C | schematic |
-| trim_step | <= 0.3 LSB | 0.249 to 0.326 LSB, missed at tt and ff_hot, 85 C | every corner, -40, 27 and 85 C | schematic |
-| function_typical | >= 29 dB | 33.38 and 34.87 dB | tt, 2 samples | schematic |
-| sndr | >= 29 dB | 31.40 to 36.09 dB | every corner, 2 samples each | schematic |
-| power | <= 24 mW | 17.82 and 16.99 mW | tt, 2 samples | schematic |
-| sndr_typical_stretch | >= 33 dB (stretch) | 33.38 and 34.87 dB | tt, 2 samples | schematic |
-| stability | >= 60 deg | 80.7 to 90.0 deg | every corner | schematic |
-| startup | <= 1000 ns | 522 to 857 ns | every corner, -40 and 85 C, 10 ns and 10 us ramps | schematic |
-| headroom_margin | >= 50 mV | 50.0 to 130.1 mV | every corner, -40, 27 and 85 C | schematic |
-| coarse_fine_skew | within +-0.4 ns | 0.151 to 0.193 ns | every corner, 2 samples each | schematic |
-| reference_stability | >= 60 deg | 64.5 to 69.3 deg | every corner, also at -40 and 85 C | schematic |
-| stability_temperature | >= 60 deg | 76.7 to 89.9 deg | every corner, -40 and 85 C | schematic |
-| reference_startup | <= 1000 ns | 176 to 215 ns | as startup | schematic |
-| startup_late_references | >= 10 uA | 23.0 to 56.2 uA | as startup | schematic |
-| bias_spread_folder_tail | sigma <= 3 % | 3.34 %, missed | tt, 10 samples | schematic |
-| bias_spread_preamp_tail | sigma <= 3 % | 1.74 % | tt, 10 samples | schematic |
-| bias_spread_trim_line | sigma <= 3 % | 2.71 % | tt, 10 samples | schematic |
-| input_noise | <= 0.2 LSB | 0.029 to 0.051 LSB | every corner | schematic, .noise estimate |
-| trim_search_coverage | >= 63 | 65 | every corner, 2 samples each | schematic |
+| Row | Limit | Figure | Runs | Corners | Source |
+|---|---|---|---|---|---|
+| zero_crossing | <= 0.6 LSB | 0.2471 to 0.3432 LSB | 8 | tt | schematic, extracted core |
+| trim_span | >= 3 LSB | 2.944 to 3.584 LSB | 9 | tt, ss_cold, ff_hot | schematic, extracted core |
+| trim_step | <= 0.3 LSB | 0.2543 to 0.3262 LSB | 9 | tt, ss_cold, ff_hot | schematic, extracted core |
+| function_typical | >= 29 dB | 33.77 to 33.87 dB | 2 | tt | schematic, extracted core |
+| sndr | >= 29 dB | 32.19 to 35.58 dB | 6 | tt, ss_cold, ff_hot | schematic, extracted core |
+| power | <= 24 mW | 16.93 to 17.79 mW | 2 | tt | schematic, extracted core |
+| sndr_typical_stretch | >= 33 dB (stretch) | 33.77 to 33.87 dB | 2 | tt | schematic, extracted core |
+| stability | >= 60 deg | 80.35 to 89.4 deg | 3 | tt, ss_cold, ff_hot | schematic |
+| startup | >= 0 and <= 1000 ns | 525.6 to 856.5 ns | 12 | tt, ss_cold, ff_hot | schematic |
+| model_dnl | <= 0.5 LSB | 0.1824 to 0.3201 LSB | 6 | tt, ss_cold, ff_hot | model |
+| model_missing_codes | <= 0 | 0 | 6 | tt, ss_cold, ff_hot | model |
+| model_monotonic | <= 0 | 0 | 6 | tt, ss_cold, ff_hot | model |
+| model_trim_residual | <= 0.4 LSB | 0.2642 to 0.3863 LSB | 6 | tt, ss_cold, ff_hot | model |
+| model_nyquist_stretch | >= 30 dB (stretch) | 25.9 to 28.09 dB | 6 | tt, ss_cold, ff_hot | model |
+| model_agreement | <= 0.25 LSB | 0.005 LSB | 1 | tt | schematic, extracted core |
+| encoder_bench | <= 0 | 0 | 1 | tt | logic |
+| encoder_reset | <= 0 | 0 | 1 | tt | logic |
+| encoder_slack | >= 0 ns | 0.284 ns | 1 | tt | logic |
+| encoder_route | <= 0 | 0 | 1 | tt | logic |
+| startup_late_references | >= 10 uA | 22.75 to 56.54 uA | 12 | tt, ss_cold, ff_hot | schematic |
+| coarse_fine_skew | >= -0.4 and <= 0.4 ns | 0.288 to 0.336 ns | 6 | tt, ss_cold, ff_hot | schematic, extracted core |
+| trim_search_coverage | >= 63 | 65 | 6 | tt, ss_cold, ff_hot | schematic, extracted core |
+| headroom_margin | >= 50 mV | 51.3 to 130.7 mV | 9 | tt, ss_cold, ff_hot | schematic, extracted core |
+| reference_stability | >= 60 deg | 64.55 to 69.34 deg | 3 | tt, ss_cold, ff_hot | schematic |
+| stability_temperature | >= 60 deg | 76.37 to 89.57 deg | 6 | tt, ss_cold, ff_hot | schematic |
+| reference_stability_temperature | >= 60 deg | 64.55 to 69.34 deg | 6 | tt, ss_cold, ff_hot | schematic |
+| reference_startup | >= 0 and <= 1000 ns | 176.3 to 214.9 ns | 12 | tt, ss_cold, ff_hot | schematic |
+| input_noise | <= 0.2 LSB | 0.02762 to 0.04867 LSB | 3 | tt, ss_cold, ff_hot | schematic, extracted core |
+| bias_spread_folder_tail | sigma/mean <= 0.03 | 0.03179 | 1 | tt | schematic |
+| bias_spread_preamp_tail | sigma/mean <= 0.03 | 0.01736 | 1 | tt | schematic |
+| bias_spread_trim_line | sigma/mean <= 0.03 | 0.02713 | 1 | tt | schematic |
 
-The same run printed untrimmed worst threshold errors of 1.48 to 1.89 LSB
-and predicted trimmed ones of 0.24 to 0.31 LSB, and noiseless SNDR of 31.4
-to 36.1 dB. The planted division-unit fault was caught by zero_crossing
-(0.76 to 1.00 LSB). Rows still open, with their reasons, are listed in
-`signoff/pending`.
+The drawn core passed its own configuration, `signoff run
+signoff/core.toml`, in the same run: no DRC errors, an LVS match, and a
+worst crossing error of the core alone of 0.244 LSB. Four planted faults
+were caught: the preamp load drawn short (zero_crossing), the trim DAC's
+bit 3 drawn with half its units (model_trim_residual), the bubble filter
+skipping the top comparator (encoder_bench), and a division unit's drain
+on the neighbouring output (LVS of the core). Rows still open, with their
+reasons and best figures, are listed in `signoff/pending`: trim_span,
+trim_step and bias_spread_folder_tail are missed, and the whole CI takes
+longer than its budget.
 
 ## Commands
 
@@ -73,7 +98,7 @@ needs the tools listed under Tools and the SKY130 PDK under `$PDK_ROOT`.
 `make sim` runs the whole converter at the typical corner with no mismatch
 (trim search, then a 64-sample sine through the transistors and the encoder
 in d_cosim) and prints the trim codes, the SNDR, the power and the sampled
-codes. It takes about 20 CPU-minutes.
+codes. It takes about 25 CPU-minutes.
 
 `make test` builds the netlists, the core's layout and the encoder, and runs
 the Python tests. It is the project's test command:
