@@ -14,9 +14,13 @@ ROOT = Path(__file__).resolve().parent.parent
 ENCODER = ROOT / "rtl" / "gibfold_encoder.sv"
 RESET_BENCH = ROOT / "tb" / "gibfold_encoder_reset_tb.sv"
 RESET_TOP = "gibfold_encoder_reset_tb"
+CASES_SOURCES = [ROOT / "tb" / "gibfold_model_encoder_tb.sv", ROOT / "model" / "gibfold_model.sv", ENCODER]
+CASES_TOP = "gibfold_model_encoder_tb"
+CASES_SKEW_NS = 1.0
+CASES_SUMMARY = re.compile(r"^gibfold_model_encoder_tb: (\d+) cases, (\d+) failures$", re.M)
 
-sys.path.insert(0, str(ROOT / "tb"))
-import run_encoder_bench  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from gibfold.modelparams import ideal_parameter_lines  # noqa: E402
 
 
 class BenchError(Exception):
@@ -27,7 +31,7 @@ class BenchError(Exception):
 # Icarus
 # ---------------------------------------------------------------------------
 
-def simulate(sources, top, work):
+def simulate(sources, top, work, arguments=()):
     """Compile and run one testbench, returning its output."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -39,7 +43,7 @@ def simulate(sources, top, work):
     (work / f"{top}.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed on {top}:\n{compiled.stderr.strip()}")
-    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=work)
+    ran = subprocess.run(["vvp", "-n", str(binary), *arguments], capture_output=True, text=True, cwd=work)
     (work / f"{top}.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
         raise BenchError(f"vvp failed on {top} (exit {ran.returncode}):\n{ran.stdout}{ran.stderr}")
@@ -70,22 +74,43 @@ def reset_test(work, encoder=ENCODER):
 
 
 # ---------------------------------------------------------------------------
+# Cases around the model
+# ---------------------------------------------------------------------------
+
+def parse_cases(text):
+    """Cases run and the lines of those that failed, from the cases testbench's output."""
+    summaries = CASES_SUMMARY.findall(text)
+    if len(summaries) != 1:
+        raise BenchError(f"expected one summary from {CASES_TOP}, found {len(summaries)}")
+    cases, failures = map(int, summaries[0])
+    failed = [line for line in text.splitlines() if line.startswith("FAIL ")]
+    if cases == 0 or len(failed) != failures:
+        raise BenchError(f"{CASES_TOP} ran {cases} cases and counts {failures} failures but lists {len(failed)}")
+    return cases, failed
+
+
+def model_cases(work, encoder=ENCODER):
+    # An ideal converter whose fine path runs CASES_SKEW_NS behind the coarse path
+    work.mkdir(parents=True, exist_ok=True)
+    params = work / "ideal.params"
+    params.write_text("\n".join(ideal_parameter_lines(skew=CASES_SKEW_NS)) + "\n")
+    sources = [encoder if source == ENCODER else source for source in CASES_SOURCES]
+    return parse_cases(simulate(sources, CASES_TOP, work, [f"+model_params={params}"]))
+
+
+# ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
 
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "encoder")
-    figures = {"unknown_outputs": reset_test(work / "reset")}
-    try:
-        cases, failed = run_encoder_bench.model_cases(work / "model_cases")
-    except run_encoder_bench.BenchError as error:
-        raise BenchError(str(error)) from error
+    unknown = reset_test(work / "reset")
+    cases, failed = model_cases(work / "model_cases")
     for line in failed:
         print(line)
     print(f"cases: {cases}")
-    figures["failures"] = len(failed)
-    for name, value in figures.items():
-        print(f"{name} = {value}")
+    print(f"unknown_outputs = {unknown}")
+    print(f"failures = {len(failed)}")
 
 
 if __name__ == "__main__":
