@@ -49,7 +49,7 @@ let preamp = @m.xadc.xfront.xpre5.xm5.msky130_fd_pr__nfet_01v8[id] * 1e6
 * Folder-type tail: the MSB path's has the core tails' size and gate, and
 * keeps its name, which the extracted core's devices do not
 let folder = @m.xadc.xfront.xmsbhi.xmt.msky130_fd_pr__nfet_01v8[id] * 1e6
-let trim = @m.xadc.xfront.xbias.xmp23.msky130_fd_pr__pfet_01v8[id] * 1e6
+let trim = @m.xadc.xfront.xbias.xmp23.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
 let reference = @m.xadc.xfront.xbias.xmb.msky130_fd_pr__nfet_01v8[id] * 1e6
 let supply = -i(vdd) * 1e3
 echo "preamp_tail_ua = $&preamp"

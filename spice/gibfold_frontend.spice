@@ -144,7 +144,7 @@ cwvcas  VCAS  VSS 105f
 .nodeset v(vbn)=0.712
 .nodeset v(xbias.xc)=0.892
 .nodeset v(xbias.a1)=0.851
-.nodeset v(xbias.pt)=0.558
+.nodeset v(xbias.pt)=1.032
 .nodeset v(xbias.vq)=1.369
 .nodeset v(xbias.vis)=1.037
 .nodeset v(xbias.oa)=0.576

@@ -15,7 +15,7 @@ C {iopin.sym} -800 280 0 0 {name=p8 lab=OUTP}
 C {iopin.sym} -800 320 0 0 {name=p9 lab=OUTN}
 C {ipin.sym} -800 360 0 0 {name=p10 lab=VBT}
 T {gibfold_trimdac: binary trim current, each bit steered to OUTP or OUTN} 0 -600 0 0 0.4 0.4 {}
-T {Binary sinks, steering pairs and code inverters} 0 -150 0 0 0.3 0.3 {}
+T {Binary sinks, cascodes, steering pairs and code inverters} 0 -150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MU0 L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l11 sig_type=std_logic lab=B0}
 C {lab_pin.sym} -20 600 0 0 {name=l12 sig_type=std_logic lab=VBT}
@@ -25,13 +25,13 @@ T {unit sink, W = 0.5 L = 4, the geometry of the VBT diode fingers} 60 580 0 0 0
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MS0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l15 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} -20 300 0 0 {name=l16 sig_type=std_logic lab=CODE0}
-C {lab_pin.sym} 20 330 0 0 {name=l17 sig_type=std_logic lab=B0}
+C {lab_pin.sym} 20 330 0 0 {name=l17 sig_type=std_logic lab=S0}
 C {lab_pin.sym} 20 300 0 0 {name=l18 sig_type=std_logic lab=VSS}
 T {narrow switches keep the output nodes light} 60 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MS1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l19 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 380 300 0 0 {name=l20 sig_type=std_logic lab=CODE0B}
-C {lab_pin.sym} 420 330 0 0 {name=l21 sig_type=std_logic lab=B0}
+C {lab_pin.sym} 420 330 0 0 {name=l21 sig_type=std_logic lab=S0}
 C {lab_pin.sym} 420 300 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MI0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l23 sig_type=std_logic lab=CODE0B}
@@ -53,12 +53,12 @@ T {2 units as mult = 2: the unit's model bin, mismatch scaled as 2 units togethe
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MS2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l35 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 780 300 0 0 {name=l36 sig_type=std_logic lab=CODE1}
-C {lab_pin.sym} 820 330 0 0 {name=l37 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 820 330 0 0 {name=l37 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 820 300 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MS3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l39 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1180 300 0 0 {name=l40 sig_type=std_logic lab=CODE1B}
-C {lab_pin.sym} 1220 330 0 0 {name=l41 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 1220 330 0 0 {name=l41 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 1220 300 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MI2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l43 sig_type=std_logic lab=CODE1B}
@@ -79,12 +79,12 @@ T {4 units as mult = 4: the unit's model bin, mismatch scaled as 4 units togethe
 C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MS4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=l55 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1580 300 0 0 {name=l56 sig_type=std_logic lab=CODE2}
-C {lab_pin.sym} 1620 330 0 0 {name=l57 sig_type=std_logic lab=B2}
+C {lab_pin.sym} 1620 330 0 0 {name=l57 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 1620 300 0 0 {name=l58 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MS5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 0 {name=l59 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1980 300 0 0 {name=l60 sig_type=std_logic lab=CODE2B}
-C {lab_pin.sym} 2020 330 0 0 {name=l61 sig_type=std_logic lab=B2}
+C {lab_pin.sym} 2020 330 0 0 {name=l61 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 2020 300 0 0 {name=l62 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MI4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 0 {name=l63 sig_type=std_logic lab=CODE2B}
@@ -105,13 +105,13 @@ T {8 units as mult = 8: the unit's model bin, mismatch scaled as 8 units togethe
 C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MS6 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 0 {name=l75 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 2380 300 0 0 {name=l76 sig_type=std_logic lab=CODE3}
-C {lab_pin.sym} 2420 330 0 0 {name=l77 sig_type=std_logic lab=B3}
+C {lab_pin.sym} 2420 330 0 0 {name=l77 sig_type=std_logic lab=S3}
 C {lab_pin.sym} 2420 300 0 0 {name=l78 sig_type=std_logic lab=VSS}
-T {wider with the bit, so that B3 and B4 sit as B2} 2460 280 0 0 0.2 0.2 {}
+T {wider with the bit, so that S3 and S4 sit as S2} 2460 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=MS7 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 270 0 0 {name=l79 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2780 300 0 0 {name=l80 sig_type=std_logic lab=CODE3B}
-C {lab_pin.sym} 2820 330 0 0 {name=l81 sig_type=std_logic lab=B3}
+C {lab_pin.sym} 2820 330 0 0 {name=l81 sig_type=std_logic lab=S3}
 C {lab_pin.sym} 2820 300 0 0 {name=l82 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MI6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 30 0 0 {name=l83 sig_type=std_logic lab=CODE3B}
@@ -132,12 +132,12 @@ T {16 units as mult = 16: the unit's model bin, mismatch scaled as 16 units toge
 C {sky130_fd_pr/nfet_01v8.sym} 3200 300 0 0 {name=MS8 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 270 0 0 {name=l95 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 3180 300 0 0 {name=l96 sig_type=std_logic lab=CODE4}
-C {lab_pin.sym} 3220 330 0 0 {name=l97 sig_type=std_logic lab=B4}
+C {lab_pin.sym} 3220 330 0 0 {name=l97 sig_type=std_logic lab=S4}
 C {lab_pin.sym} 3220 300 0 0 {name=l98 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 300 0 0 {name=MS9 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 270 0 0 {name=l99 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 3580 300 0 0 {name=l100 sig_type=std_logic lab=CODE4B}
-C {lab_pin.sym} 3620 330 0 0 {name=l101 sig_type=std_logic lab=B4}
+C {lab_pin.sym} 3620 330 0 0 {name=l101 sig_type=std_logic lab=S4}
 C {lab_pin.sym} 3620 300 0 0 {name=l102 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=MI8 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 30 0 0 {name=l103 sig_type=std_logic lab=CODE4B}
@@ -149,3 +149,29 @@ C {lab_pin.sym} 3620 870 0 0 {name=l107 sig_type=std_logic lab=CODE4B}
 C {lab_pin.sym} 3580 900 0 0 {name=l108 sig_type=std_logic lab=CODE4}
 C {lab_pin.sym} 3620 930 0 0 {name=l109 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3620 900 0 0 {name=l110 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=MK0 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 0 {name=l200 sig_type=std_logic lab=S0}
+C {lab_pin.sym} -20 1200 0 0 {name=l201 sig_type=std_logic lab=VBT}
+C {lab_pin.sym} 20 1230 0 0 {name=l202 sig_type=std_logic lab=B0}
+C {lab_pin.sym} 20 1200 0 0 {name=l203 sig_type=std_logic lab=VSS}
+T {lvt cascode on VBT in weak inversion: B0 to B4 sit at the drains of the VBT diodes, whatever OUTP and OUTN do} 60 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1200 0 0 {name=MK1 L=1 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 1170 0 0 {name=l204 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 780 1200 0 0 {name=l205 sig_type=std_logic lab=VBT}
+C {lab_pin.sym} 820 1230 0 0 {name=l206 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 820 1200 0 0 {name=l207 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1200 0 0 {name=MK2 L=1 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 1170 0 0 {name=l208 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 1580 1200 0 0 {name=l209 sig_type=std_logic lab=VBT}
+C {lab_pin.sym} 1620 1230 0 0 {name=l210 sig_type=std_logic lab=B2}
+C {lab_pin.sym} 1620 1200 0 0 {name=l211 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1200 0 0 {name=MK3 L=1 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 1170 0 0 {name=l212 sig_type=std_logic lab=S3}
+C {lab_pin.sym} 2380 1200 0 0 {name=l213 sig_type=std_logic lab=VBT}
+C {lab_pin.sym} 2420 1230 0 0 {name=l214 sig_type=std_logic lab=B3}
+C {lab_pin.sym} 2420 1200 0 0 {name=l215 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 1200 0 0 {name=MK4 L=1 W=4 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3220 1170 0 0 {name=l216 sig_type=std_logic lab=S4}
+C {lab_pin.sym} 3180 1200 0 0 {name=l217 sig_type=std_logic lab=VBT}
+C {lab_pin.sym} 3220 1230 0 0 {name=l218 sig_type=std_logic lab=B4}
+C {lab_pin.sym} 3220 1200 0 0 {name=l219 sig_type=std_logic lab=VSS}
