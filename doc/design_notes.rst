@@ -6,7 +6,7 @@ gibfold design notes
 ==================================
 
 Each entry gives what failed, its cause and the fix. The figures of
-entries 1.10 to 1.15, of attempts 4 and 5 in section 2.1 and of sections
+entries 1.10 to 1.15, of attempts 4 to 6 in section 2.1 and of sections
 2.2, 2.3, 4 and 5 come from `signoff sim` runs of single benches on the
 working tree while the design changed, all on the schematic except the zc
 and noise runs of section 5, which used the extracted core. The figures
@@ -288,6 +288,138 @@ lines see other drain voltages than the tails, and the DAC units sit
 the flattening fold as the span grows. The trim rows stay open with these
 figures. The next step is a trim line whose mirrors see the tails' drain
 voltage.
+
+Attempt 6. An operating-point run of the trim bench at each corner and at
+-40, 27 and 85 C split the drift of the unit current against the folder
+tail among the three mirrors of the trim line. All three ratios rose with
+temperature and supply, and together they moved the unit current by 8.9 %
+against the MSB path's tail from ss_cold at -40 C to ff_hot at 85 C.
+
+Each mirror now sees the drain voltage of its reference. MN28 is one
+folder tail finger (W = 10 um in place of 15 um), and a replica pair on
+REPP and REPN (MN28A and MN28B, L = 0.7 um, W = 6 um) holds its drain at
+the tails' drain level. MP22 to MP25 are lvt devices of L = 4 um in
+fingers of about 5.3 um, and lvt cascodes gated by PT (MP22C to MP25C,
+L = 2 um, in weak inversion with the bulk on the source) put the drains of
+MP23 to MP25 at that of MP22. The lvt devices leave PT 0.27 V above the
+replica pair's source at ss_cold and -40 C, which the pair needs. The VBT
+diodes and every trim DAC bit have an lvt cascode on VBT (MK29 to MK31 and
+MK0 to MK4, W = 4 um, L = 1 um), so that the DAC units' drains sit at the
+diodes' drains whatever the comparator's input level. The bias bench reads
+its trim line figure from MP23, now an lvt device.
+
+The table below gives each mirror's current ratio as its spread over the
+nine runs, with the old line's drain voltages against its reference's. The
+old line's MN28 is compared with the MSB path's tail and the new one with a
+core tail finger, because the single 60 um device of the MSB path moves by
+1.9 % against the tails' 10 um fingers over the corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mirror
+     - Old line, drain voltage against reference
+     - Old line, spread
+     - New line, spread
+   * - MN28 against a folder tail
+     - 0.29 to 0.76 V against 0.45 to 0.74 V
+     - 3.4 %
+     - 0.08 %
+   * - MP23 against MP22
+     - 0.81 to 1.21 V against 1.13 to 1.42 V (source-drain)
+     - 2.0 %
+     - 0.52 %
+   * - Trim DAC unit against a VBT diode
+     - 0.71 to 1.09 V against 0.68 to 0.90 V
+     - 3.0 %
+     - 0.20 %
+
+The unit current of the new line held within 0.79 % against a core tail
+finger over the nine runs (2.2 % against the MSB path's tail). The first
+trim run on it gave a least span of 2.974 LSB (ss_cold, -40 C) and a
+largest step of 0.289 LSB (ff_hot, 85 C). Its DAC currents, scaled offline
+by one factor, met both rows for factors of 1.008 to 1.020, and the three
+trim lines (MP23 to MP25 with their cascodes) were scaled by 1.016. The
+table below gives the trim bench on the scaled line, from
+`signoff sim signoff/gibfold.toml trim -j 3 --out build/signoff/trim6` on
+commit 32a3748.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Span (LSB)
+     - Largest step (LSB)
+     - Headroom margin (mV)
+   * - tt
+     - -40 C
+     - 3.073
+     - 0.265
+     - 76.5
+   * - tt
+     - 27 C
+     - 3.224
+     - 0.278
+     - 99.3
+   * - tt
+     - 85 C
+     - 3.321
+     - 0.293
+     - 118.1
+   * - ss_cold
+     - -40 C
+     - 3.031
+     - 0.269
+     - 50.9
+   * - ss_cold
+     - 27 C
+     - 3.176
+     - 0.277
+     - 89.0
+   * - ss_cold
+     - 85 C
+     - 3.269
+     - 0.290
+     - 108.7
+   * - ff_hot
+     - -40 C
+     - 3.130
+     - 0.267
+     - 90.1
+   * - ff_hot
+     - 27 C
+     - 3.292
+     - 0.283
+     - 112.4
+   * - ff_hot
+     - 85 C
+     - 3.400
+     - 0.297
+     - 130.7
+
+Both rows held at every corner and temperature, each with a margin of
+about 1 %, and the ratio of the largest step to the least span is 0.098.
+With the unit current fixed against the tail, the span still grows by
+about 8 % from -40 to 85 C at each corner, because the fold's slope at its
+crossings falls against the tail current as it warms. The hot step and the
+cold span therefore remain the bounds of any scale factor. The headroom
+row's least margin is the division units' at ss_cold and -40 C.
+
+The stability and start-up benches on the same commit
+(`signoff sim signoff/gibfold.toml stability startup -j 3 --corner
+tt,ss_cold,ff_hot --out build/signoff/trim6b`) met every stability row
+(servo phase margin 76.4 deg or more, reference loop 64.5 deg or more)
+and the late-reference and reference start-up rows. The start-up row missed at 85 C, where the trim unit current
+settled 1,255 ns after the supply at ss_cold with the 10 ns ramp, 1,122 ns
+at tt and 1,033 ns at ss_cold with the 10 us ramp, against 1,000 ns (596 to
+947 ns in the other runs, 526 to 857 ns in the CI run of 983253e). A rerun
+of the worst case with VBT1 and PT saved showed PT within 1 % after 743 ns
+and VBT1 after 1,183 ns. Each VBT line carries 16 units of 0.45 uA at 85 C,
+and the DAC cascodes (4 um2 of gate each) have tripled the gate area it
+charges. The next step is smaller DAC and diode cascodes (W = 1 um,
+L = 0.5 um kept the DAC's spread at 0.48 %) and less gate area on PT, with
+the trim, stability and start-up benches run again.
 
 2.2 Bias matching
 -----------------
