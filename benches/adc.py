@@ -94,8 +94,10 @@ def ramp_plan():
 
 
 KNOTS, WINDOWS  = ramp_plan()
-RAMP_END        = np.ceil(KNOTS[-1][0] / 1e-9 + 1) * 1e-9
-FIRST_EDGE      = np.ceil((RAMP_END + SEARCH_LEAD) / 1e-9) * 1e-9
+# Whole nanoseconds divided, not multiplied, so that the stop time equals
+# the one that the deck prints and ngspice stops at
+RAMP_END        = np.ceil(KNOTS[-1][0] * 1e9 + 1) / 1e9
+FIRST_EDGE      = np.ceil((RAMP_END + SEARCH_LEAD) * 1e9) / 1e9
 SEARCH_END      = FIRST_EDGE + (SEARCH_CYCLES + 1) * PERIOD
 
 # ---------------------------------------------------------------------------

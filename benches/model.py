@@ -112,7 +112,9 @@ def ramp_plan():
 
 
 KNOTS, WINDOWS  = ramp_plan()
-RAMP_END        = np.ceil(KNOTS[-1][0] / 1e-9 + 1) * 1e-9
+# Whole nanoseconds divided, not multiplied, so that the stop time equals
+# the one that the deck prints and ngspice stops at
+RAMP_END        = np.ceil(KNOTS[-1][0] * 1e9 + 1) / 1e9
 FIRST_EDGE      = RAMP_END + 10e-9
 SEARCH_END      = FIRST_EDGE + (offsets.cycles() + 1) * PERIOD
 

@@ -25,6 +25,9 @@ startup: power-up of the converter's bias with late references
 .param spread_end={spread_start + 10n}
 .param settle_window=1.5u
 .param stop={ramp_end + settle_window}
+* The slow ramp needs no 2 ns steps, and at 2 ns it took five times the
+* whole settling run's CPU time. Steps stay free to shrink at every edge.
+.param max_step={supply_rise > 1u ? 10n : 2n}
 
 * ---------------------------------------------------------------------------
 * Supply ramp, references absent, then equal, then spread
@@ -62,7 +65,7 @@ vramp_end ramp_marker 0 {ramp_end}
 vstop stop_marker 0 {stop}
 vspread spread_marker 0 {spread_start}
 
-.tran 1n {stop} 0 2n
+.tran 1n {stop} 0 {max_step}
 
 * Every current must also end inside its range, or settle_ns reads 1e6 ns,
 * so that a dead or saturated bias cannot pass by settling at once.

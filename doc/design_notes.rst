@@ -627,7 +627,97 @@ The earlier CI run of commit 48df20a, on the schematic core and without
 the model, the agreement bench or the flow, took 29 minutes (spec check
 1,630 s), with adc runs of 19.4 to 22.0 minutes.
 
-3.5 The first converter
+3.5 Cuts for the CI budget
+--------------------------
+
+Each cut below shortens a run without changing what it measures, and was
+checked against a reference run of the same netlist. The references are the
+start-up and adc runs of the CI run of commit 600ca91 (that run was stopped
+in its spec check after these runs had finished) and a `signoff sim` of the
+model bench at tt on commit 600ca91.
+
+The start-up bench's 10 us supply ramps ran at the 2 ns largest step that
+the settling window needs, about 5,750 time points of the whole converter,
+and took 6.6 to 7.4 minutes a run in CI against 1.2 to 1.6 minutes for the
+10 ns ramps. The largest step is now 10 ns for the slow ramp. Edges still
+force small steps, because the references and the supply are PWL sources.
+The table below compares the two at tt and ss_cold (`signoff sim
+signoff/gibfold.toml startup --corner tt,ss_cold --at supply_rise=10u`).
+Each run took about 1.4 minutes with four runs at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - Settling, 2 ns
+     - Settling, 10 ns
+     - Tail with equal references, 2 ns
+     - Tail with equal references, 10 ns
+     - Reference start-up, 2 ns
+     - Reference start-up, 10 ns
+   * - tt, -40 C
+     - 634.7 ns
+     - 633.0 ns
+     - 32.17 uA
+     - 32.17 uA
+     - 192.9 ns
+     - 193.3 ns
+   * - tt, 85 C
+     - 745.4 ns
+     - 744.7 ns
+     - 44.14 uA
+     - 44.14 uA
+     - 179.3 ns
+     - 180.9 ns
+   * - ss_cold, -40 C
+     - 776.7 ns
+     - 774.3 ns
+     - 26.55 uA
+     - 26.55 uA
+     - 214.9 ns
+     - 222.3 ns
+   * - ss_cold, 85 C
+     - 856.5 ns
+     - 856.0 ns
+     - 36.67 uA
+     - 36.67 uA
+     - 186.3 ns
+     - 190.8 ns
+
+The settling times moved by 2.4 ns at most and the reference start-up by
+7.5 ns at most, against a limit of 1,000 ns, and the currents not at all.
+
+The model bench's 48.8 MHz sine now steps its input 25 times a clock
+period instead of 50, and still reads each code 4 ns after the rising
+edge. The model holds the input linear between events, so the coarser steps
+only bend the sine into chords, a gain error of about 0.1 %. At tt the
+model part of the run fell from 1.83 to 1.17 CPU-minutes, every figure
+other than sndr_48m_db stayed the same to four digits (residual 0.3863
+against 0.3862 LSB at sample 2), and sndr_48m_db moved from 27.24 and
+27.68 dB to 27.10 and 27.55 dB (`signoff sim signoff/gibfold.toml model
+--corner tt`).
+
+A coarser DC sweep (0.1 LSB instead of 0.05 LSB) saved only 5 of the
+sweep's 106 s and was not kept. About 75 s of every ngspice process in the
+model and adc benches goes to reading and expanding the netlist in
+ngspice's default mode: the model's deck took 81 s to an operating point
+(2.2 s of it analysis) in the default mode and 10.6 s with ngbehavior=hs.
+HSPICE compatibility is no cure, because there the same 140 ns transient
+took 102 s of analysis against 87 s, and every DC sweep point needs gmin
+stepping (section 1.5).
+
+The adc bench's clock-low ramp was tried at 0.2 LSB/ns instead of 0.1 LSB/ns.
+At its 5 ns largest step the points then lie 1 LSB apart, and the up pass
+ended 0.53 LSB short of the 34.5 LSB that the curves need, so the search
+stopped. Keeping 0.5 LSB a point would need a 2.5 ns step and as many time
+points as before, so the ramp was left as it was. The same trial showed
+that the ramp's stop time, computed as whole nanoseconds times 1e-9, came
+out one unit in the last place above the 854 ns that the deck prints, so
+the record seemed to end early. The adc and model benches now divide by
+1e9, which gives the printed value, and their present stop times are
+unchanged.
+
+3.6 The first converter
 -----------------------
 
 One clock cycle of the whole converter (gibfold_analog with the encoder in

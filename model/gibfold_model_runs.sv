@@ -14,7 +14,7 @@ module gibfold_model_runs;
     localparam real RAMP_TO      = 34.0;
     localparam int  SINE_SAMPLES = 8192;
     localparam int  SINE_CYCLES  = 3997;
-    localparam int  SINE_STEPS   = 50;
+    localparam int  SINE_STEPS   = 25;
     localparam int  WARM_UP      = 64;
     localparam real PHASE        = 0.1;
     localparam real PI           = 3.141592653589793;
@@ -98,7 +98,7 @@ module gibfold_model_runs;
         for (int n = -WARM_UP; n < SINE_SAMPLES + LATENCY; n++)
             for (int m = 0; m < SINE_STEPS; m++) begin
                 vin = amplitude * $sin(2.0 * PI * SINE_CYCLES * (n + real'(m) / SINE_STEPS) / SINE_SAMPLES + PHASE);
-                if (m == SINE_STEPS / 2 - 5 && n >= LATENCY)
+                if (m == SINE_STEPS * 2 / 5 && n >= LATENCY)
                     $fdisplay(file, "%0d", code);
                 #(pitch);
             end
