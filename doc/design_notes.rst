@@ -697,6 +697,15 @@ against 0.3862 LSB at sample 2), and sndr_48m_db moved from 27.24 and
 27.68 dB to 27.10 and 27.55 dB (`signoff sim signoff/gibfold.toml model
 --corner tt`).
 
+The model bench's skew passes now force a time point every 100 ps instead
+of every 50 ps. In the same comparison the skew moved from 0.2923 and
+0.2884 ns to 0.2922 and 0.2884 ns, the largest residual from 0.3862 to
+0.3858 LSB, and the block runs fell from 3.9 to 3.4 to 3.5 CPU-minutes.
+Both cuts together take a model run at tt from 6.0 to 4.65 CPU-minutes.
+Fewer bisections in the offset search (8 instead of 10) would save two
+cycles, but leave a bracket of 125 nA where the agreement measurement
+was built on 31 nA, so they were not taken.
+
 A coarser DC sweep (0.1 LSB instead of 0.05 LSB) saved only 5 of the
 sweep's 106 s and was not kept. About 75 s of every ngspice process in the
 model and adc benches goes to reading and expanding the netlist in
