@@ -53,7 +53,7 @@ SINE_AMPLITUDE  = 0.5 * 10 ** (-1 / 20) / LSB
 SKEW_LEVEL      = ideal_level(MSB_HI_TRANSITION)
 SKEW_SPAN       = 4.0
 SKEW_RATE       = 2 * np.pi * SINE_FREQUENCY * np.sqrt(SINE_AMPLITUDE ** 2 - SKEW_LEVEL ** 2)
-SKEW_STEP       = 50e-12
+SKEW_STEP       = 100e-12
 SKEW_SETTLE     = 6e-9
 MOVE_RATE       = 2e9
 HOLD            = 10e-9
@@ -112,7 +112,9 @@ def ramp_plan():
 
 
 KNOTS, WINDOWS  = ramp_plan()
-RAMP_END        = np.ceil(KNOTS[-1][0] / 1e-9 + 1) * 1e-9
+# Whole nanoseconds divided, not multiplied, so that the stop time equals
+# the one that the deck prints and ngspice stops at
+RAMP_END        = np.ceil(KNOTS[-1][0] * 1e9 + 1) / 1e9
 FIRST_EDGE      = RAMP_END + 10e-9
 SEARCH_END      = FIRST_EDGE + (offsets.cycles() + 1) * PERIOD
 
