@@ -149,28 +149,28 @@ C {lab_pin.sym} 3620 870 0 0 {name=l107 sig_type=std_logic lab=CODE4B}
 C {lab_pin.sym} 3580 900 0 0 {name=l108 sig_type=std_logic lab=CODE4}
 C {lab_pin.sym} 3620 930 0 0 {name=l109 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3620 900 0 0 {name=l110 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=MK0 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=MK0 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l200 sig_type=std_logic lab=S0}
 C {lab_pin.sym} -20 1200 0 0 {name=l201 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 20 1230 0 0 {name=l202 sig_type=std_logic lab=B0}
 C {lab_pin.sym} 20 1200 0 0 {name=l203 sig_type=std_logic lab=VSS}
-T {lvt cascode on VBT in weak inversion: B0 to B4 sit at the drains of the VBT diodes, whatever OUTP and OUTN do} 60 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1200 0 0 {name=MK1 L=1 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt cascode on VBT in weak inversion: B0 to B4 sit at the drains of the VBT diodes, whatever OUTP and OUTN do. W = 1 L = 0.5 keeps the VBT lines' gate load small for start-up} 60 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1200 0 0 {name=MK1 L=0.5 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 0 {name=l204 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 780 1200 0 0 {name=l205 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 820 1230 0 0 {name=l206 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 820 1200 0 0 {name=l207 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1200 0 0 {name=MK2 L=1 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1200 0 0 {name=MK2 L=0.5 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 1170 0 0 {name=l208 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 1580 1200 0 0 {name=l209 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 1620 1230 0 0 {name=l210 sig_type=std_logic lab=B2}
 C {lab_pin.sym} 1620 1200 0 0 {name=l211 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1200 0 0 {name=MK3 L=1 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1200 0 0 {name=MK3 L=0.5 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 1170 0 0 {name=l212 sig_type=std_logic lab=S3}
 C {lab_pin.sym} 2380 1200 0 0 {name=l213 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 2420 1230 0 0 {name=l214 sig_type=std_logic lab=B3}
 C {lab_pin.sym} 2420 1200 0 0 {name=l215 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 1200 0 0 {name=MK4 L=1 W=4 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 1200 0 0 {name=MK4 L=0.5 W=1 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3220 1170 0 0 {name=l216 sig_type=std_logic lab=S4}
 C {lab_pin.sym} 3180 1200 0 0 {name=l217 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 3220 1230 0 0 {name=l218 sig_type=std_logic lab=B4}
