@@ -7,10 +7,11 @@ gibfold design notes
 
 Each entry gives what failed, its cause and the fix. The figures of
 entries 1.10 to 1.15, of attempts 4 to 6 in section 2.1 and of sections
-2.2, 2.3, 4 and 5 come from `signoff sim` runs of single benches on the
-working tree while the design changed, all on the schematic except the zc
-and noise runs of section 5, which used the extracted core. The figures
-of the converter as it stands are in the README, from one CI run.
+2.2, 2.3, 3.5, 4 and 5 come from `signoff sim` runs of single benches on
+the working tree while the design changed. Runs made before the core was
+drawn used its schematic, and later runs its extraction, as the sign-off
+does, except where a run says otherwise. The figures of the converter as
+it stands are in the README, from one CI run.
 
 1.1 End pairs had no drive
 --------------------------
@@ -421,7 +422,7 @@ charges.
 
 The DAC and diode cascodes (MK0 to MK4 and MK29 to MK31) were then cut to
 W = 1 um, L = 0.5 um, an eighth of their gate area. The table below gives
-the trim and start-up benches on that netlist (commit after 1232f06 on the
+the trim and start-up benches on that netlist (commit effbfe2 on the
 same branch, `signoff sim` of trim at every corner and temperature and of
 startup at tt, ss_cold and ff_hot, build/signoff/trim7 and trim7s).
 
@@ -483,6 +484,87 @@ CI run of commit 7fcdf10, on the netlist with the later cascode and
 headroom changes, which also change the order of the draws, gave 3.34 % for
 the folder tail, so that row stays open. Ten samples estimate sigma only to
 about a fifth.
+
+Attempts 4 and 5 were made on a branch from commit 600ca91, before the
+trim line of section 2.1, attempt 6, and neither was merged.
+
+Attempt 4. Eight replica preamps in parallel instead of four, with the VBN
+wire estimate lengthened to a row of 28 preamps (980 um, 147 fF). The bias
+bench at tt gave a folder tail spread of 3.15 % (3.18 % with four), a
+preamp tail spread of 2.32 % and a trim line spread of 2.81 %. The added
+instances change the draws of every device that follows them in the
+netlist. The bias cell comes before them and keeps its draws, and each
+sample's folder tail moved by 1.8 uA (1.4 %) at most, so the replicas do
+not set the spread.
+
+An operating-point sensitivity run at tt without mismatch confirmed this.
+Each device's threshold was moved by 1 mV and each resistor by 1 %, and
+the change of the MSB path's tail was scaled by the kit's matching
+constants. The ladder's bracketed resistors cannot be probed (section 1.2)
+and are left out. With eight replicas the sum is 3.72 % (about 3.9 % with
+four), and the table below gives its largest parts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Devices
+     - Folder tail sigma
+   * - Preamp reference device
+     - MB
+     - 2.31 %
+   * - VCR and LR bias
+     - MP6, MN7
+     - 1.49 %
+   * - Eight replica preamps
+     - all devices and loads
+     - 1.27 %
+   * - Servo sense mirrors
+     - MP12, MP13, MP16, MP18, MN24, MN25
+     - 1.25 %
+   * - Constant-gm core
+     - MP1, MP2, MN1, R1
+     - 1.22 %
+   * - Replica folder pair
+     - MN18, MN19
+     - 0.75 %
+   * - Replica pair tail and the MSB path's tail
+     - MN20, MT
+     - 0.68 %
+   * - Reference amplifier
+     - MO1 to MO4, RB1, RB2
+     - 0.67 %
+
+MB moves the folder tail by 2.0 %/mV, because it sets VBN and with it the
+current, and so the swing, of every replica preamp, which the servo
+follows. Without the replica preamps and the MSB path's tail the bias cell
+alone gives 3.47 %, so no replica count meets the row.
+
+Attempt 5. On top of attempt 4, MB was drawn as four units of a preamp
+tail's size (W = 20, L = 0.5 um), each at one tail's current and each its
+own instance, with three more reference load pairs in parallel with RB1
+and RB2, so that the drop still equals VREFP - VREFN and VBN keeps its
+relation to the tails at every corner. The stability bench then summed the
+four units' gm for the reference loop. MB's part fell from 2.31 % to
+1.16 % and the estimate to 3.14 %, but the ten samples, a fresh draw
+because the new instances come early in the netlist, gave 3.62 % for the
+folder tail and 3.18 % for the trim line. The remaining 3.14 % has no
+dominant part. MP6 and MN7 weigh 1.49 % because the replica followers
+(MN16, MN17) carry only the difference of their currents, 2.8 uA of 17.4
+and 20.2 uA, and a larger follower current is the next step. The
+stability, start-up and trim benches met their rows with attempt 5 at tt,
+ss_cold and ff_hot (trim at tt only), and it cost about 1.1 mW with
+attempt 4.
+
+Neither attempt brings the estimate under 3 %, and both cost power, so
+neither was merged. The netlist with the new trim line of section 2.1
+draws anew after the bias cell's changed devices, and there the ten
+samples give a folder tail spread of 2.30 %, a preamp tail spread of
+1.83 % and a trim line spread of 2.76 % (`signoff sim
+signoff/gibfold.toml bias` at tt on commit b5c4483). The row is therefore
+met on this draw, while the sensitivity estimate of about 3.9 % says that
+the folder tail's sigma is still likely above 3 %. signoff/pending keeps
+that as the project item bias_spread_estimate.
 
 2.3 Saturation margin
 ---------------------
