@@ -97,7 +97,7 @@ its sign-off combine them as listed in section 4.
 4. Performance
 ==============
 
-The figures below come from one `.ci/run` of commit 983253e in a clean
+The figures below come from one `.ci/run` of commit 1cf7808 in a clean
 clone (`signoff run signoff/gibfold.toml`), read from its spec/values.csv
 by doc/plots/results_table.py. The core (folders and division array) is
 the extraction of its layout in every bench that holds it, and the other
@@ -124,49 +124,49 @@ The rows of the converter on transistors are listed below.
      - Source
    * - zero_crossing
      - <= 0.6 LSB
-     - 0.2471 to 0.3432 LSB
+     - 0.2431 to 0.3576 LSB
      - 8
      - tt
      - schematic, extracted core
    * - trim_span
      - >= 3 LSB
-     - 2.944 to 3.584 LSB
+     - 3.027 to 3.407 LSB
      - 9
      - tt, ss_cold, ff_hot
      - schematic, extracted core
    * - trim_step
      - <= 0.3 LSB
-     - 0.2543 to 0.3262 LSB
+     - 0.2653 to 0.2979 LSB
      - 9
      - tt, ss_cold, ff_hot
      - schematic, extracted core
    * - function_typical
      - >= 29 dB
-     - 33.77 to 33.87 dB
+     - 32.69 to 34.67 dB
      - 2
      - tt
      - schematic, extracted core
    * - sndr
      - >= 29 dB
-     - 32.19 to 35.58 dB
+     - 31.36 to 35.32 dB
      - 6
      - tt, ss_cold, ff_hot
      - schematic, extracted core
    * - power
      - <= 24 mW
-     - 16.93 to 17.79 mW
+     - 16.56 to 17.86 mW
      - 2
      - tt
      - schematic, extracted core
    * - sndr_typical_stretch
      - >= 33 dB (stretch)
-     - 33.77 to 33.87 dB
+     - 32.69 to 34.67 dB
      - 2
      - tt
      - schematic, extracted core
    * - coarse_fine_skew
      - >= -0.4 and <= 0.4 ns
-     - 0.288 to 0.336 ns
+     - 0.287 to 0.33 ns
      - 6
      - tt, ss_cold, ff_hot
      - schematic, extracted core
@@ -178,17 +178,18 @@ The rows of the converter on transistors are listed below.
      - schematic, extracted core
    * - input_noise
      - <= 0.2 LSB
-     - 0.02762 to 0.04867 LSB
+     - 0.02791 to 0.0487 LSB
      - 3
      - tt, ss_cold, ff_hot
      - schematic, extracted core
 
 ngspice's devices are silent in a transient, so each SNDR holds a noise
 estimate from .noise (input_noise), added as power. The noiseless SNDR of
-the same runs was 32.23 to 35.61 dB. The trim rows, trim_span and trim_step, are
-missed at -40 C and 85 C respectively, because the trim DAC's full scale
-rises by about 4 % against the folder tail over temperature. The design
-notes give the attempts made on them.
+the same runs was 31.40 to 35.35 dB. The trim rows hold at every corner
+and temperature by about 1 %, the least span at ss_cold and -40 C and the
+largest step at ff_hot and 85 C, because the trim line holds its unit
+current at a fixed fraction of a folder tail (within 0.8 % over the
+corners and temperatures).
 
 4.2 Bias, loops and headroom
 ----------------------------
@@ -207,25 +208,25 @@ listed below.
      - Source
    * - stability
      - >= 60 deg
-     - 80.35 to 89.4 deg
+     - 80.35 to 89.43 deg
      - 3
      - tt, ss_cold, ff_hot
      - schematic
    * - startup
      - >= 0 and <= 1000 ns
-     - 525.6 to 856.5 ns
+     - 532.8 to 964.6 ns
      - 12
      - tt, ss_cold, ff_hot
      - schematic
    * - startup_late_references
      - >= 10 uA
-     - 22.75 to 56.54 uA
+     - 22.92 to 56.54 uA
      - 12
      - tt, ss_cold, ff_hot
      - schematic
    * - headroom_margin
      - >= 50 mV
-     - 51.3 to 130.7 mV
+     - 50.9 to 130.7 mV
      - 9
      - tt, ss_cold, ff_hot
      - schematic, extracted core
@@ -237,7 +238,7 @@ listed below.
      - schematic
    * - stability_temperature
      - >= 60 deg
-     - 76.37 to 89.57 deg
+     - 76.35 to 89.59 deg
      - 6
      - tt, ss_cold, ff_hot
      - schematic
@@ -249,32 +250,35 @@ listed below.
      - schematic
    * - reference_startup
      - >= 0 and <= 1000 ns
-     - 176.3 to 214.9 ns
+     - 176.3 to 222.3 ns
      - 12
      - tt, ss_cold, ff_hot
      - schematic
    * - bias_spread_folder_tail
      - sigma/mean <= 0.03
-     - 0.03179
+     - 0.02299
      - 1
      - tt
      - schematic
    * - bias_spread_preamp_tail
      - sigma/mean <= 0.03
-     - 0.01736
+     - 0.01833
      - 1
      - tt
      - schematic
    * - bias_spread_trim_line
      - sigma/mean <= 0.03
-     - 0.02713
+     - 0.02756
      - 1
      - tt
      - schematic
 
-The folder-tail spread (bias_spread_folder_tail) is missed by about 0.2 %,
-mostly from the replica preamps that set the range servo's target. It is
-measured on the MSB path's tail, which has the core tails' size and gate.
+The folder-tail spread (bias_spread_folder_tail) is measured on the MSB
+path's tail, which has the core tails' size and gate, over ten fixed-seed
+samples. An operating-point sensitivity estimate from the kit's matching
+constants puts its sigma near 3.9 %, above the ten samples' 2.3 %, so the
+spread of a given die can exceed the row's 3 %. The start-up row's worst
+case is 964.6 ns at ss_cold and 85 C after the 10 ns supply ramp.
 
 4.3 Model and logic
 -------------------
@@ -295,7 +299,7 @@ below.
      - Source
    * - model_dnl
      - <= 0.5 LSB
-     - 0.1824 to 0.3201 LSB
+     - 0.2155 to 0.3448 LSB
      - 6
      - tt, ss_cold, ff_hot
      - model
@@ -313,19 +317,19 @@ below.
      - model
    * - model_trim_residual
      - <= 0.4 LSB
-     - 0.2642 to 0.3863 LSB
+     - 0.2733 to 0.343 LSB
      - 6
      - tt, ss_cold, ff_hot
      - model
    * - model_nyquist_stretch
      - >= 30 dB (stretch)
-     - 25.9 to 28.09 dB
+     - 25.44 to 27.32 dB
      - 6
      - tt, ss_cold, ff_hot
      - model
    * - model_agreement
      - <= 0.25 LSB
-     - 0.005 LSB
+     - 0.0042 LSB
      - 1
      - tt
      - schematic, extracted core
@@ -381,40 +385,40 @@ below, from the adc bench (transistors) and the model bench.
      - Model, trimmed
    * - tt
      - 1
-     - 1.890 LSB
-     - 0.285 LSB
-     - 1.716 LSB
-     - 0.264 LSB
+     - 1.584 LSB
+     - 0.237 LSB
+     - 1.421 LSB
+     - 0.283 LSB
    * - tt
      - 2
-     - 0.855 LSB
-     - 0.422 LSB
-     - 0.995 LSB
-     - 0.386 LSB
+     - 2.761 LSB
+     - 0.333 LSB
+     - 2.365 LSB
+     - 0.291 LSB
    * - ss_cold
      - 1
-     - 1.352 LSB
-     - 0.241 LSB
-     - 1.350 LSB
-     - 0.290 LSB
+     - 1.977 LSB
+     - 0.232 LSB
+     - 1.396 LSB
+     - 0.289 LSB
    * - ss_cold
      - 2
-     - 1.204 LSB
-     - 0.238 LSB
-     - 0.916 LSB
-     - 0.270 LSB
+     - 2.760 LSB
+     - 0.297 LSB
+     - 2.221 LSB
+     - 0.343 LSB
    * - ff_hot
      - 1
-     - 1.193 LSB
-     - 0.262 LSB
-     - 1.770 LSB
-     - 0.314 LSB
+     - 1.643 LSB
+     - 0.267 LSB
+     - 1.389 LSB
+     - 0.273 LSB
    * - ff_hot
      - 2
-     - 0.901 LSB
-     - 0.319 LSB
-     - 1.081 LSB
-     - 0.292 LSB
+     - 2.971 LSB
+     - 0.340 LSB
+     - 2.158 LSB
+     - 0.313 LSB
 
 The transistors' trimmed figure is predicted by the adc bench from the
 measured currents and offsets with the fitted codes, and the model's is

@@ -788,12 +788,13 @@ The sine cycle keeps about 113 time points with the encoder against about
 ---------------------
 
 The table below gives each bench's time a run in the CI run of commit
-983253e, in a clean clone with every run of the sign-off going at once on
+1cf7808, in a clean clone with every run of the sign-off going at once on
 the eight cores, with the core drawn and extracted. Each ngspice run is one
 thread, so its wall time is taken as its CPU time, from its run folder's
 file times. The adc, model and agreement benches print their own CPU
 minutes, and the flow runs on two threads, so its figure is wall minutes.
-The spec check took 2,480 s and the whole CI 65 minutes.
+The spec check took 2,034 s, the planted faults 1,017 s and the whole CI
+53 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -804,82 +805,87 @@ The spec check took 2,480 s and the whole CI 65 minutes.
      - CPU minutes
    * - adc, ss_cold
      - 2
-     - 25.9 to 25.9
-     - 52
+     - 25.4 to 25.6
+     - 51
    * - adc, tt and ff_hot
      - 4
-     - 22.6 to 23.6
-     - 93
+     - 21.6 to 23.4
+     - 91
    * - model
      - 6
-     - 6.6 to 7.7
-     - 43
+     - 4.8 to 5.6
+     - 31
    * - agreement (tt)
      - 1
-     - 5.9
-     - 6
+     - 4.8
+     - 5
    * - trim
      - 9
-     - 3.4 to 4.8
-     - 35
+     - 2.8 to 4.6
+     - 33
    * - startup, 10 us ramp
      - 6
-     - 6.6 to 7.4
-     - 42
+     - 1.5 to 2.7
+     - 12
    * - startup, 10 ns ramp
      - 6
-     - 1.2 to 1.6
+     - 1.3 to 1.8
      - 9
    * - stability
      - 9
-     - 0.5 to 1.9
-     - 10
+     - 0.5 to 1.8
+     - 9
    * - zc (tt)
      - 8
-     - 1.8 to 1.9
-     - 15
+     - 1.6 to 1.9
+     - 13
    * - noise
      - 3
-     - 0.6 to 1.9
+     - 0.4 to 1.9
      - 3
    * - bias (tt)
      - 10
      - 0.2 to 0.5
-     - 2
+     - 3
    * - flow (two threads, wall time)
      - 1
-     - 5.1
-     - 5
+     - 3.8
+     - 4
    * - encoder
      - 1
      - 0.2
      - 0
    * - fault re-run: zc (preamp load)
      - 8
-     - 1.8 to 2.1
-     - 16
+     - 1.5 to 1.9
+     - 13
    * - fault re-run: model (trim DAC bit 3)
      - 6
-     - 6.6 to 8.1
-     - 43
+     - 4.6 to 6.3
+     - 33
    * - fault re-run: encoder (top bubble)
      - 1
      - 0.1
      - 0
 
-The total is about 373 CPU-minutes, about 47 minutes on eight cores
-when packed. The whole CI took longer, because the planted faults run
-after the spec check and the model fault re-ran the model bench one corner
-at a time (two runs at once). The CI therefore misses its budget of 45
-minutes, and the item ci_run_time stays in signoff/pending. No bench was
-cut and checked against a reference run for it in this change. The levers
-left are the adc bench's search process (its clock-low ramps and clocked
-search, 13 to 16 minutes a run), the start-up bench's 10 us ramps, and the
-model bench's block runs, which the model fault runs again.
+The spec check's runs add up to about 263 CPU-minutes, and the six adc
+runs alone to 142. The planted faults run after the spec check and at the
+same time as each other, and the model fault takes its row corner by
+corner, two runs at a time, so the fault check lasts three model runs
+(17 minutes) with most of the cores idle. The CI therefore misses its
+budget of 45 minutes, and the item ci_run_time stays in signoff/pending.
+The levers left are the adc bench's search process (11 to 14 minutes a
+run) and its three ngspice processes, each of which spends about 75 s
+reading and expanding the netlist in ngspice's default mode (section
+3.5), and the model bench, whose three rounds set the fault check's
+length.
 
-The earlier CI run of commit 48df20a, on the schematic core and without
-the model, the agreement bench or the flow, took 29 minutes (spec check
-1,630 s), with adc runs of 19.4 to 22.0 minutes.
+The CI run of commit 983253e, before the cuts of section 3.5 and with the
+trim line of the time, took 65 minutes (spec check 2,480 s, about
+315 CPU-minutes, with 6.6 to 7.4 minutes for each 10 us start-up ramp and
+6.6 to 7.7 minutes for each model run). The earlier CI run of commit
+48df20a, on the schematic core and without the model, the agreement bench
+or the flow, took 29 minutes (spec check 1,630 s).
 
 3.5 Cuts for the CI budget
 --------------------------
@@ -1065,10 +1071,16 @@ latches add their dynamic share, which the adc bench's power_mw includes.
      - 9.87 mA
      - 17.7 mW
 
+The table was counted before the trim line of section 2.1, attempt 6,
+which raised the trim unit at tt to about 0.71 uA and cut MN28's own
+branch by a third. The adc bench gave 16.56 and 17.86 mW at tt in the CI
+run of commit 1cf7808, with the dynamic share.
+
 The first converter's spread of 3.6 mW between its two tt samples came from
 the folder tails (sigma 12 %), which set the folder, coarse path, comparator
-and trim currents together. The bias bench now holds that sigma at 2.9 %,
-and its ten samples spread the supply current by sigma 0.18 mA (0.3 mW).
+and trim currents together. In the CI run of commit 1cf7808 the bias
+bench's ten samples gave that sigma as 2.3 % (section 2.2) and spread the
+supply current by sigma 0.18 mA (0.3 mW).
 The preamplifiers run at half their former current with loads of twice the
 resistance, which keeps their gain and offset and saved 5.3 mW. The coarse
 paths' held pairs are kept at full size, because the division node's

@@ -254,8 +254,12 @@ severity, fix and the bench that covers it.
    * - R23
      - The run-time levers of R15 did not close the budget.
      - Serious
-     - As R15, with a tolerance saving measured against a reference run.
-     - design notes (CPU minutes)
+     - The start-up bench's 10 us ramps run at a 10 ns largest step, and
+       the model bench's sine and skew passes at fewer forced time points,
+       each checked against a reference run. The CI took 53 minutes in
+       the run of 1cf7808 against 65 before, still over 45, which stays
+       open as ci_run_time.
+     - design notes (CPU minutes, cuts), signoff/pending
    * - R24
      - The held balancing pairs are in triode by design.
      - Minor
@@ -272,5 +276,7 @@ severity, fix and the bench that covers it.
      - The replica is driven at 4 LSB instead of 2 by four preamps in
        parallel, the replica folder pair has four times the area, and the
        sense mirrors are larger. A bias bench prints the spread. The folder
-       tail's sigma is 3.3 % in CI, still open against 3 %.
+       tail's sigma is 2.3 % over its ten samples in the CI run of 1cf7808,
+       while a sensitivity estimate gives about 3.9 %, kept open as
+       bias_spread_estimate.
      - bias bench, rows bias_spread_*
