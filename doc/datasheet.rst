@@ -211,19 +211,19 @@ listed below.
      - 80.35 to 89.43 deg
      - 3
      - tt, ss_cold, ff_hot
-     - schematic
+     - schematic, extracted core
    * - startup
      - >= 0 and <= 1000 ns
      - 532.8 to 964.6 ns
      - 12
      - tt, ss_cold, ff_hot
-     - schematic
+     - schematic, extracted core
    * - startup_late_references
      - >= 10 uA
      - 22.92 to 56.54 uA
      - 12
      - tt, ss_cold, ff_hot
-     - schematic
+     - schematic, extracted core
    * - headroom_margin
      - >= 50 mV
      - 50.9 to 130.7 mV
@@ -235,43 +235,43 @@ listed below.
      - 64.55 to 69.34 deg
      - 3
      - tt, ss_cold, ff_hot
-     - schematic
+     - schematic, extracted core
    * - stability_temperature
      - >= 60 deg
      - 76.35 to 89.59 deg
      - 6
      - tt, ss_cold, ff_hot
-     - schematic
+     - schematic, extracted core
    * - reference_stability_temperature
      - >= 60 deg
      - 64.55 to 69.34 deg
      - 6
      - tt, ss_cold, ff_hot
-     - schematic
+     - schematic, extracted core
    * - reference_startup
      - >= 0 and <= 1000 ns
      - 176.3 to 222.3 ns
      - 12
      - tt, ss_cold, ff_hot
-     - schematic
+     - schematic, extracted core
    * - bias_spread_folder_tail
      - sigma/mean <= 0.03
      - 0.02299
      - 1
      - tt
-     - schematic
+     - schematic, extracted core
    * - bias_spread_preamp_tail
      - sigma/mean <= 0.03
      - 0.01833
      - 1
      - tt
-     - schematic
+     - schematic, extracted core
    * - bias_spread_trim_line
      - sigma/mean <= 0.03
      - 0.02756
      - 1
      - tt
-     - schematic
+     - schematic, extracted core
 
 The folder-tail spread (bias_spread_folder_tail) is measured on the MSB
 path's tail, which has the core tails' size and gate, over ten fixed-seed

@@ -18,7 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent.parent
 
 # Benches that simulate the drawn core, and what each figure comes from
-CORE_BENCHES = {"zc", "trim", "noise", "adc", "agreement", "core_zc"}
+CORE_BENCHES = {"zc", "trim", "noise", "adc", "agreement", "core_zc", "stability", "startup", "bias"}
 SOURCES = {"model": "model", "encoder": "logic", "flow": "logic"}
 
 

@@ -54,8 +54,8 @@ more detail.
 | sndr | >= 29 dB | 31.36 to 35.32 dB | 6 | tt, ss_cold, ff_hot | schematic, extracted core |
 | power | <= 24 mW | 16.56 to 17.86 mW | 2 | tt | schematic, extracted core |
 | sndr_typical_stretch | >= 33 dB (stretch) | 32.69 to 34.67 dB | 2 | tt | schematic, extracted core |
-| stability | >= 60 deg | 80.35 to 89.43 deg | 3 | tt, ss_cold, ff_hot | schematic |
-| startup | >= 0 and <= 1000 ns | 532.8 to 964.6 ns | 12 | tt, ss_cold, ff_hot | schematic |
+| stability | >= 60 deg | 80.35 to 89.43 deg | 3 | tt, ss_cold, ff_hot | schematic, extracted core |
+| startup | >= 0 and <= 1000 ns | 532.8 to 964.6 ns | 12 | tt, ss_cold, ff_hot | schematic, extracted core |
 | model_dnl | <= 0.5 LSB | 0.2155 to 0.3448 LSB | 6 | tt, ss_cold, ff_hot | model |
 | model_missing_codes | <= 0 | 0 | 6 | tt, ss_cold, ff_hot | model |
 | model_monotonic | <= 0 | 0 | 6 | tt, ss_cold, ff_hot | model |
@@ -66,18 +66,18 @@ more detail.
 | encoder_reset | <= 0 | 0 | 1 | tt | logic |
 | encoder_slack | >= 0 ns | 0.284 ns | 1 | tt | logic |
 | encoder_route | <= 0 | 0 | 1 | tt | logic |
-| startup_late_references | >= 10 uA | 22.92 to 56.54 uA | 12 | tt, ss_cold, ff_hot | schematic |
+| startup_late_references | >= 10 uA | 22.92 to 56.54 uA | 12 | tt, ss_cold, ff_hot | schematic, extracted core |
 | coarse_fine_skew | >= -0.4 and <= 0.4 ns | 0.287 to 0.33 ns | 6 | tt, ss_cold, ff_hot | schematic, extracted core |
 | trim_search_coverage | >= 63 | 65 | 6 | tt, ss_cold, ff_hot | schematic, extracted core |
 | headroom_margin | >= 50 mV | 50.9 to 130.7 mV | 9 | tt, ss_cold, ff_hot | schematic, extracted core |
-| reference_stability | >= 60 deg | 64.55 to 69.34 deg | 3 | tt, ss_cold, ff_hot | schematic |
-| stability_temperature | >= 60 deg | 76.35 to 89.59 deg | 6 | tt, ss_cold, ff_hot | schematic |
-| reference_stability_temperature | >= 60 deg | 64.55 to 69.34 deg | 6 | tt, ss_cold, ff_hot | schematic |
-| reference_startup | >= 0 and <= 1000 ns | 176.3 to 222.3 ns | 12 | tt, ss_cold, ff_hot | schematic |
+| reference_stability | >= 60 deg | 64.55 to 69.34 deg | 3 | tt, ss_cold, ff_hot | schematic, extracted core |
+| stability_temperature | >= 60 deg | 76.35 to 89.59 deg | 6 | tt, ss_cold, ff_hot | schematic, extracted core |
+| reference_stability_temperature | >= 60 deg | 64.55 to 69.34 deg | 6 | tt, ss_cold, ff_hot | schematic, extracted core |
+| reference_startup | >= 0 and <= 1000 ns | 176.3 to 222.3 ns | 12 | tt, ss_cold, ff_hot | schematic, extracted core |
 | input_noise | <= 0.2 LSB | 0.02791 to 0.0487 LSB | 3 | tt, ss_cold, ff_hot | schematic, extracted core |
-| bias_spread_folder_tail | sigma/mean <= 0.03 | 0.02299 | 1 | tt | schematic |
-| bias_spread_preamp_tail | sigma/mean <= 0.03 | 0.01833 | 1 | tt | schematic |
-| bias_spread_trim_line | sigma/mean <= 0.03 | 0.02756 | 1 | tt | schematic |
+| bias_spread_folder_tail | sigma/mean <= 0.03 | 0.02299 | 1 | tt | schematic, extracted core |
+| bias_spread_preamp_tail | sigma/mean <= 0.03 | 0.01833 | 1 | tt | schematic, extracted core |
+| bias_spread_trim_line | sigma/mean <= 0.03 | 0.02756 | 1 | tt | schematic, extracted core |
 
 The drawn core passed its own configuration, `signoff run
 signoff/core.toml`, in the same run: no DRC errors, an LVS match, and a
