@@ -462,6 +462,18 @@ Every row is met. The trim rows hold by about 1 % and the start-up row by
 35 ns, where the slow node is still PT, which carries the gates of MP22 to
 MP25 and of their weak-inversion cascodes.
 
+The trim rows are judged without mismatch. The trim bench was also run
+once with ten fixed-seed mismatch samples at tt and 27 C (commit 44cb396,
+from a scratch copy of signoff/gibfold.toml with two extra rows of ten
+samples, build/trim_mismatch.toml). The sample with the widest folder
+tail (134.3 uA, sample 6) gave a span of 3.084 LSB and a largest step of
+0.287 LSB. Over the ten samples the span was 3.062 to 3.301 LSB and the
+largest step 0.259 to 0.3077 LSB. The step of 0.3077 LSB is slice 0's last
+code (30 to 31) in sample 4, where the slice's own offset moves its
+crossing, so that the end codes trip further out on the flattening fold.
+That sample would miss the step row, which keeps a margin of only about
+1 % at the corners. signoff/pending lists it as trim_step_mismatch.
+
 2.2 Bias matching
 -----------------
 
@@ -1138,13 +1150,24 @@ The stability and trim benches met all their rows at these corners. The
 stability runs at ss and ff were made with the servo's dominant capacitors
 at 28 x 28 um, before they were cut to 24 x 24 um for the start-up row.
 
+These trim figures come from the trim line before section 2.1, attempt 6.
+On the new line the trim bench was run again at ff with 1.71 V and at tt
+with high and with low resistors and capacitors (commit 44cb396,
+`signoff sim -j 4 build/crossed.toml trim --corner
+ff_cold_low,tt_passive_high,tt_passive_low`). The bench sets -40, 27 and
+85 C itself, and at ss with 1.71 V it repeats the ss_cold runs of CI. The
+least span was 3.028 LSB (tt with high R and C, -40 C), the largest step
+0.299 LSB (ff with 1.71 V, 85 C) and the least saturation margin 64.7 mV
+(tt with high R and C, -40 C), so both trim rows and the headroom row held
+there too, with the margins of the locked corners.
+
 The start-up, zc and noise benches were later run once at each of the same
 four corners, with one run for each bench and corner, from a scratch copy of
 signoff/gibfold.toml with the four corners added::
 
     signoff sim -j 1 build/crossed.toml zc --corner CORNER --samples 0
     signoff sim -j 1 build/crossed.toml noise --corner CORNER --samples 0
-    signoff sim -j 1 build/crossed.toml startup --corner CORNER --samples 0 --schematic
+    signoff sim -j 4 build/crossed.toml startup --corner CORNERS
 
 The zc bench ran without mismatch, so its figure is the nominal worst
 crossing error. The zc and noise runs used the extracted core. The start-up
@@ -1164,27 +1187,27 @@ least folder tail over the four combinations.
      - Worst crossing error, nominal
      - Input noise
    * - ss, 1.71 V, 85 C
-     - 856.9 ns
+     - 964.6 ns
      - 22.9 uA
-     - 214.9 ns
+     - 222.3 ns
      - 0.190 LSB
      - 0.047 LSB
    * - ff, 1.71 V, -40 C
-     - 686.4 ns
+     - 779.0 ns
      - 38.7 uA
-     - 206.5 ns
+     - 209.2 ns
      - 0.209 LSB
      - 0.032 LSB
    * - tt, high R and C, 27 C
-     - 805.3 ns
+     - 888.8 ns
      - 27.1 uA
-     - 195.2 ns
+     - 200.9 ns
      - 0.181 LSB
      - 0.038 LSB
    * - tt, low R and C, 27 C
-     - 704.2 ns
+     - 812.3 ns
      - 40.0 uA
-     - 193.1 ns
+     - 194.7 ns
      - 0.215 LSB
      - 0.042 LSB
 
@@ -1193,17 +1216,17 @@ errors are within 0.02 LSB of the 0.195 LSB that zc gives with the
 extracted core at tt (section 6), so most of the 0.6 LSB of the
 zero_crossing row is still left for mismatch, which was not run here.
 
-The start-up figures come from the schematic core, because the start-up bench cannot run on the extracted one. It reads
-the folder tail current from the schematic's device XMT1_1 in gibfold_core,
-and Magic's extraction names the tail's six 10 um fingers X0, X1 and so on.
-With the extracted core every start-up run therefore ended with an ngspice
-error, and the sign-off tool voided it and left the three start-up rows
-unmeasured. These extracted runs were made at ss and ff, and each was
-stopped during its last combination (85 C, 10 us ramp). In the other three
-combinations at both corners the reference start-up time was within
-0.03 ns of the schematic core's. The bench has since been changed to
-read the MSB path's tail instead (section 1.19), and these crossed-corner
-runs were not repeated.
+The start-up bench first could not run on the extracted core, because it
+read the folder tail from the schematic's device XMT1_1 in gibfold_core,
+and Magic's extraction names the tail's fingers X0, X1 and so on. Those
+runs ended with an ngspice error, and the sign-off tool voided them. The
+bench now reads the MSB path's tail (section 1.19), and the start-up
+columns of the table above come from a later run on the extracted core
+and the trim line of section 2.1, attempt 6 (commit 44cb396, from a
+scratch copy of signoff/gibfold.toml with the four corners added). The
+start-up bench sets -40 and 85 C itself, so at ss with 1.71 V it repeats
+the ss_cold figures of the CI run of commit 1cf7808, and its worst
+settling, 964.6 ns, is that of the 10 ns ramp at 85 C.
 
 The noise run at ff and -40 C needed dynamic gmin stepping at each of its
 operating points and took about three times as long as at the other
