@@ -1343,7 +1343,7 @@ Failures met while it was built, with their causes and fixes:
   at 0.02 LSB at the start (interpolation error under 1e-4 LSB), and the
   ramp takes about 14 s and the sine, at 50 events a period, about 45 s.
   A hundred events a period moved the ideal model's SNDR by 0.01 dB and
-  doubled the time.
+  doubled the time. The sine now takes 25 events a period (section 3.5).
 - The first sample of the ramp was decided before the skew-delayed input
   reached the fine path, which counted as one falling step. Records now
   start 64 samples early.

@@ -247,7 +247,7 @@ module gibfold_model (
     endfunction
 
     // vvp evaluates the folder equations too slowly for an 8,192-sample sine
-    // at 50 input events a period, so every signal is tabulated at start and
+    // at 25 input events a period, so every signal is tabulated at start and
     // interpolated. At 0.02 LSB the interpolation error is below 1e-4 LSB.
     localparam real TABLE_FROM   = -40.0;
     localparam real TABLE_PITCH  = 0.02;
