@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from gibfold import search  # noqa: E402
 from gibfold.power import window_power  # noqa: E402
-from gibfold.ramp import crossing_level, curve_value, mean_curves, trip_levels  # noqa: E402
+from gibfold.ramp import crossing_level, curve_value, mean_curves, trip_levels, whole_ns  # noqa: E402
 from gibfold.records import read_table, sample  # noqa: E402
 from gibfold.skew import path_delay  # noqa: E402
 from gibfold.noise import noise_figures, sndr_with_noise  # noqa: E402
@@ -94,10 +94,8 @@ def ramp_plan():
 
 
 KNOTS, WINDOWS  = ramp_plan()
-# Whole nanoseconds divided, not multiplied, so that the stop time equals
-# the one that the deck prints and ngspice stops at
-RAMP_END        = np.ceil(KNOTS[-1][0] * 1e9 + 1) / 1e9
-FIRST_EDGE      = np.ceil((RAMP_END + SEARCH_LEAD) * 1e9) / 1e9
+RAMP_END        = whole_ns(KNOTS[-1][0], later_ns=1)
+FIRST_EDGE      = whole_ns(RAMP_END + SEARCH_LEAD)
 SEARCH_END      = FIRST_EDGE + (SEARCH_CYCLES + 1) * PERIOD
 
 # ---------------------------------------------------------------------------

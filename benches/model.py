@@ -20,6 +20,7 @@ from gibfold import offsets  # noqa: E402
 from gibfold.linearity import dnl, falling_steps, missing_codes  # noqa: E402
 from gibfold.modelparams import (amplitudes, crossing_table, differential, fold_range, parameter_lines,  # noqa: E402
                                  pole_ns, read_codes, read_columns, read_trips, signal_sign, trim_table)
+from gibfold.ramp import whole_ns  # noqa: E402
 from gibfold.records import read_table, sample  # noqa: E402
 from gibfold.skew import path_delay  # noqa: E402
 from gibfold.sndr import sndr_db  # noqa: E402
@@ -112,9 +113,7 @@ def ramp_plan():
 
 
 KNOTS, WINDOWS  = ramp_plan()
-# Whole nanoseconds divided, not multiplied, so that the stop time equals
-# the one that the deck prints and ngspice stops at
-RAMP_END        = np.ceil(KNOTS[-1][0] * 1e9 + 1) / 1e9
+RAMP_END        = whole_ns(KNOTS[-1][0], later_ns=1)
 FIRST_EDGE      = RAMP_END + 10e-9
 SEARCH_END      = FIRST_EDGE + (offsets.cycles() + 1) * PERIOD
 

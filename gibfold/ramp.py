@@ -10,6 +10,15 @@ from gibfold.trim import crossings_of
 WINDOW_LSB = 4.0
 
 
+def whole_ns(seconds, later_ns=0):
+    """The first whole nanosecond at or after `seconds`, plus later_ns.
+
+    Whole nanoseconds are divided, not multiplied by 1e-9, so that the value
+    equals the one that a deck prints and ngspice stops at.
+    """
+    return (np.ceil(seconds * 1e9) + later_ns) / 1e9
+
+
 def pass_curve(level, signals, grid, rising):
     """Signals of one ramp pass resampled onto a grid of input levels."""
     level = np.asarray(level, dtype=float)

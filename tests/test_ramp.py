@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from gibfold.ramp import crossing_level, curve_value, mean_curves, pass_curve, trip_levels
+from gibfold.ramp import crossing_level, curve_value, mean_curves, pass_curve, trip_levels, whole_ns
 from gibfold.transitions import ideal_level
 
 GRID = np.arange(-34.5, 34.5 + 1e-9, 0.01)
@@ -70,3 +70,10 @@ def test_no_crossing_in_window_fails():
         crossing_level(GRID, np.ones(GRID.size), 0.0, 3.0)
     with pytest.raises(ValueError, match="outside"):
         curve_value(GRID, np.ones(GRID.size), 40.0)
+
+
+def test_whole_ns_equals_the_printed_stop_time():
+    # 852.5 ns rounded up, plus 1 ns, as the deck prints it with %.6g
+    stop = whole_ns(8.525048662749567e-07, later_ns=1)
+    assert stop == float(f"{stop:.6g}") == 8.54e-07
+    assert whole_ns(1.554e-06) == 1.554e-06
