@@ -68,8 +68,10 @@ $(PYTHON):
 test: all $(PYTHON)
 	$(PYTHON) -m pytest -q
 
+# The converter as the sign-off runs it at tt: extracted core, the tool's
+# typical header, no mismatch
 sim: all $(PYTHON)
-	$(PYTHON) benches/adc.py
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/gibfold.toml adc --corner tt --samples 0
 
 # Datasheet curves from the last `signoff run signoff/gibfold.toml` (RUN=folder
 # for another run's), and the core's picture with the klayout module

@@ -57,7 +57,12 @@ SKEW_SETTLE     = 6e-9
 # The sine's slew in LSB/s where it passes transition 40
 SKEW_RATE       = 2 * np.pi * FREQUENCY * np.sqrt((AMPLITUDE / LSB) ** 2 - SKEW_LEVEL ** 2)
 SEARCH_LEAD     = 8e-9
-READ_DELAY      = 3e-9
+# The decision is read, and the next level set, 2 ns after the edge: every
+# latch has decided by then, and the front end gets 8 ns to settle before
+# the next edge, against 7 ns at 3 ns, where an expansion move left up to
+# 0.15 LSB behind.
+READ_DELAY      = 2e-9
+WARMUP_CYCLES   = 0
 SEARCH_CYCLES   = 160
 GRID            = np.arange(-RAMP_LIMIT + 0.5, RAMP_LIMIT - 0.5 + 1e-9, 0.01)
 SEARCHED        = {comparator_of(j): j for j in range(24, 40)}
@@ -95,8 +100,15 @@ def ramp_plan():
 
 KNOTS, WINDOWS  = ramp_plan()
 RAMP_END        = whole_ns(KNOTS[-1][0], later_ns=1)
-FIRST_EDGE      = whole_ns(RAMP_END + SEARCH_LEAD)
+CLOCK_START     = whole_ns(RAMP_END + SEARCH_LEAD)
+FIRST_EDGE      = CLOCK_START + WARMUP_CYCLES * PERIOD
 SEARCH_END      = FIRST_EDGE + (SEARCH_CYCLES + 1) * PERIOD
+
+
+def read_time(cycle):
+    """Read instant of a search cycle, in whole picoseconds so that it equals the value
+    that the deck prints and ngspice stops at."""
+    return np.round((FIRST_EDGE + cycle * PERIOD + READ_DELAY) * 1e12) / 1e12
 
 # ---------------------------------------------------------------------------
 # Sine process
@@ -116,8 +128,6 @@ SINE_END        = SINE_FIRST_EDGE + (FIRST_SAMPLE + SAMPLES + ENCODER_DELAY) * P
 # Netlist
 # ---------------------------------------------------------------------------
 
-CELLS = ["gibfold_ladder", "gibfold_bias", "gibfold_preamp", "gibfold_core", "gibfold_msb_path",
-         "gibfold_trimdac", "gibfold_comparator", "gibfold_msb_comparator", "gibfold_clock_driver"]
 LEVELS = ["gibfold_frontend", "gibfold_slice", "gibfold_analog"]
 ENCODER = ROOT / "build" / "rtl" / "gibfold_encoder_cosim.vvp"
 
@@ -126,6 +136,10 @@ CODE_BITS       = [f"q{bit}" for bit in reversed(range(6))]
 INPUT_NODES     = [f"xadc.s{k}{side}" for k in range(COMPARATORS) for side in "pn"]
 LATCH_NODES     = ["xadc.xslice6.xcomp.latchp", "xadc.xslice6.xcomp.latchn",
                    "xadc.xmsbhi.latchp", "xadc.xmsbhi.latchn"]
+# The copy pair sets most of a comparator's offset, so the search starts
+# where the two copy currents cross on the clock-low ramp.
+COPY_CURRENTS   = [f"@m.xadc.xslice{k}.xcomp.xmout{side}.msky130_fd_pr__pfet_01v8_lvt[id]"
+                   for k in range(COMPARATORS) for side in "pn"]
 # Another mismatch draw moves every preamp output by millivolts. The servo's
 # nodes (VTAIL, VCAS, VBC, the VBT lines) are left out: behind the loop's
 # DC gain they converge only to tens of uV, and at ff_hot the two processes
@@ -133,7 +147,12 @@ LATCH_NODES     = ["xadc.xslice6.xcomp.latchp", "xadc.xslice6.xcomp.latchn",
 IDENTITY_NODES  = (["xadc.xfront.vbn", "xadc.xfront.repp", "xadc.xfront.repn"]
                    + [f"xadc.xfront.pre{k}{side}" for k in range(COMPARATORS) for side in "pn"])
 IDENTITY_LIMIT  = 10e-6
-SOLVER          = "option klu"
+SOLVER          = ["option klu", "option trtol=1"]
+# Reference settings: 10 ps time points through each regeneration and the
+# read after it, and a tenfold tighter reltol
+REFERENCE       = ["option reltol=1e-4"]
+REFERENCE_STEP  = 10e-12
+REFERENCE_SPAN  = READ_DELAY + 100e-12
 TRIM_SWITCH     = 1e-9
 
 # Encoder pin loads, sky130_fd_sc_hd__dfrtn_1: 18 capture and 6 output flip-flops
@@ -146,9 +165,12 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
 
 
-def converter(header, netlist, vdd, first_edge, knots, amplitude, codes):
+def converter(header, netlist, vdd, first_edge, knots, amplitude, codes, marks):
     """Analog deck of both processes, equal element for element so that both draw the same
-    mismatch and solve the same operating point. Only source values differ, and none at t = 0."""
+    mismatch and solve the same operating point. Only source values differ, and none at t = 0.
+
+    marks are instants at which a time point is forced, by a knot of a source that carries 0 V.
+    """
     trims = " ".join(f"trim{n}" for n in range(5 * COMPARATORS))
     switch = TRIM_SWITCH
     pins = []
@@ -187,6 +209,7 @@ def converter(header, netlist, vdd, first_edge, knots, amplitude, codes):
         "vlevel level 0 0",
         "rlevel level level_slewed 1k",
         "clevel level_slewed 0 0.2p",
+        f"vmarks marks 0 PWL(0 0 {' '.join(f'{time:.12g} 0' for time in marks)})" if marks else "vmarks marks 0 0",
         "",
         "* Trim pins, every comparator at the start code at t = 0",
         *pins,
@@ -207,25 +230,46 @@ def pwl(knots, scale):
     return "PWL(" + " ".join(f"{time:.6g} {level * scale:.6g}" for time, level in knots) + ")"
 
 
-def search_deck(folder, header, netlist, vdd):
+def evaluation_marks(first_edge, stop):
+    """Time points every REFERENCE_STEP from each rising edge through its read."""
+    edges = np.arange(first_edge, stop, PERIOD)
+    offsets = np.arange(-REFERENCE_STEP * 5, REFERENCE_SPAN, REFERENCE_STEP)
+    return [float(time) for time in (edges[:, None] + offsets[None, :]).ravel() if 0 < time < stop]
+
+
+def search_marks(reference):
+    """A time point at every read, so that no stop can be stepped over."""
+    marks = [read_time(cycle) for cycle in range(SEARCH_CYCLES + 1)]
+    if reference:
+        marks = sorted(set(marks) | set(evaluation_marks(CLOCK_START, SEARCH_END)))
+    return marks
+
+
+def options(reference):
+    return SOLVER + (REFERENCE if reference else [])
+
+
+def search_deck(folder, header, netlist, vdd, reference=False):
     """Clock-low ramps, then one clocked probe a cycle, each chosen by this script between cycles."""
     reads = "\n".join(f"  let b{k} = c{k}[last]" for k in range(COMPARATORS))
     echo = " ".join(f"$&b{k}" for k in range(COMPARATORS))
     step = f"shell {sys.executable} {Path(__file__).resolve()} --search {folder}"
     lines = [
         "adc search: clock-low ramps and clocked trip search through gibfold_analog",
-        *converter(header, netlist, vdd, FIRST_EDGE, KNOTS, 0.0, [START_CODE] * COMPARATORS),
+        *converter(header, netlist, vdd, CLOCK_START, KNOTS, 0.0, [START_CODE] * COMPARATORS,
+                   search_marks(reference)),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=8",
-        SOLVER,
+        *options(reference),
         f"save inp inn {' '.join(BITS)} {' '.join(INPUT_NODES)} {' '.join(LATCH_NODES)} {' '.join(IDENTITY_NODES)}",
+        f"save {' '.join(COPY_CURRENTS)}",
         f"stop when time = {RAMP_END:.6g}",
         f"tran 20p {SEARCH_END:.6g} 0 {RAMP_MAX_STEP:.6g}",
         f"wrdata identity.txt {' '.join(IDENTITY_NODES)}",
-        f"wrdata ramp.txt inp inn {' '.join(INPUT_NODES)} {' '.join(LATCH_NODES)}",
+        f"wrdata ramp.txt inp inn {' '.join(INPUT_NODES)} {' '.join(LATCH_NODES)} {' '.join(COPY_CURRENTS)}",
         step,
         "source search.cmd",
         # The loop sets each stop itself: ngspice ignores a stop that a sourced script sets.
@@ -252,12 +296,13 @@ def search_deck(folder, header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-def sine_deck(folder, header, netlist, vdd, codes):
+def sine_deck(folder, header, netlist, vdd, codes, reference=False):
     """The sine with the trim codes set at 1 ns, and the encoder's codes dumped as VCD."""
     logic = " ".join(f"d{k}" for k in reversed(range(COMPARATORS)))
     lines = [
         "adc sine: coherent sine through gibfold_analog and the encoder",
-        *converter(header, netlist, vdd, SINE_FIRST_EDGE, [(0.0, 0.0), (SINE_END, 0.0)], AMPLITUDE, codes),
+        *converter(header, netlist, vdd, SINE_FIRST_EDGE, [(0.0, 0.0), (SINE_END, 0.0)], AMPLITUDE, codes,
+                   evaluation_marks(SINE_FIRST_EDGE, SINE_END) if reference else []),
         "* Encoder in d_cosim, bridges at 10 ps because XSPICE defaults to 1 ns",
         # One threshold: a level between two leaves the bridge unknown, and a 1-X-0 clock edge
         # then clocks the encoder twice.
@@ -272,7 +317,7 @@ def sine_deck(folder, header, netlist, vdd, codes):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=8",
-        SOLVER,
+        *options(reference),
         f"save vdd vrefp vrefn vdd#branch vrefp#branch vrefn#branch {' '.join(IDENTITY_NODES)}",
         f"tran 100p {SINE_END:.6g} 0 500p",
         f"wrdata identity.txt {' '.join(IDENTITY_NODES)}",
@@ -290,23 +335,26 @@ def sine_deck(folder, header, netlist, vdd, codes):
 # ---------------------------------------------------------------------------
 
 def ramp_record(folder):
-    names = ["inp", "inn", *INPUT_NODES, *LATCH_NODES]
+    """Time, input level, input-node differences, latch nodes and copy-current differences."""
+    names = ["inp", "inn", *INPUT_NODES, *LATCH_NODES, *COPY_CURRENTS]
     time, data = read_table(folder / "ramp.txt", names, start=0.0, stop=RAMP_END)
     level = (data[:, 0] - data[:, 1]) / LSB
     inputs = data[:, 2:2 + 2 * COMPARATORS]
     differential = inputs[:, 0::2] - inputs[:, 1::2]
-    latches = data[:, 2 + 2 * COMPARATORS:]
-    return time, level, differential, latches
+    latches = data[:, 2 + 2 * COMPARATORS:2 + 2 * COMPARATORS + len(LATCH_NODES)]
+    copies = data[:, 2 + 2 * COMPARATORS + len(LATCH_NODES):]
+    return time, level, differential, latches, copies[:, 0::2] - copies[:, 1::2]
 
 
-def ramp_curves(folder):
-    time, level, differential, _ = ramp_record(folder)
-    return mean_curves(time, level, differential, WINDOWS["up"], WINDOWS["down"], GRID)
+def ramp_curves(folder, copies=False):
+    """Mean ramp curves of the input-node differences, or of the copy-current differences."""
+    time, level, differential, _, currents = ramp_record(folder)
+    return mean_curves(time, level, currents if copies else differential, WINDOWS["up"], WINDOWS["down"], GRID)
 
 
 def skew_ns(folder):
     """Fine (slice 6) minus coarse (MSB_HI) latch delay at transition 40."""
-    time, level, _, latches = ramp_record(folder)
+    time, level, _, latches, _ = ramp_record(folder)
     fine = path_delay(time, level, SKEW_LEVEL, latches[:, 0] - latches[:, 1], WINDOWS["skew_up"], WINDOWS["skew_down"])
     coarse = path_delay(time, level, SKEW_LEVEL, latches[:, 2] - latches[:, 3], WINDOWS["skew_up"], WINDOWS["skew_down"])
     return (fine - coarse) * 1e9
@@ -322,30 +370,48 @@ def rising(transition):
 
 
 def plan_search(folder):
-    curves = ramp_curves(folder)
+    curves = ramp_curves(folder, copies=True)
     predictions = {k: crossing_level(GRID, curves[:, k], 0.0, ideal_level(j)) for k, j in SEARCHED.items()}
     return search.start(predictions, {k: rising(j) for k, j in SEARCHED.items()})
 
 
-def read_decision(path, when, vdd):
+def read_decision(path, when, vdd, cycle):
     fields = Path(path).read_text().split()
     if len(fields) != 1 + COMPARATORS:
         raise ValueError(f"{path}: expected the time and {COMPARATORS} bits, got {len(fields)} fields")
     values = np.array(fields, dtype=float)
     if abs(values[0] - when) > 50e-12:
-        raise ValueError(f"{path}: decision read at {values[0]:.6g} s, expected {when:.6g} s")
+        raise ValueError(f"cycle {cycle}: the transient stopped at {values[0]:.6g} s, "
+                         f"where the read was due at {when:.6g} s")
     bits = values[1:]
     if np.any((bits > 0.2 * vdd) & (bits < 0.8 * vdd)):
-        raise ValueError(f"{path}: comparator outputs between logic levels: {bits}")
+        raise ValueError(f"cycle {cycle}: comparator outputs between logic levels at {when:.6g} s: {bits}")
     return (bits > vdd / 2).astype(int)
 
 
+SEARCH_ERROR = "search_error.txt"
+
+
 def search_step(folder, vdd):
+    """One step of the search, run by ngspice between cycles.
+
+    A failed step ends the loop and leaves its reason in SEARCH_ERROR,
+    because ngspice does not see a shell command's exit status.
+    """
+    try:
+        take_step(folder, vdd)
+    except (OSError, ValueError, KeyError) as error:
+        (folder / SEARCH_ERROR).write_text(f"{error}\n")
+        (folder / "search.cmd").write_text("*ng_script\nlet searching = 0\n")
+        sys.exit(f"adc: {error}")
+
+
+def take_step(folder, vdd):
     state_path = folder / "search.json"
     if state_path.exists():
         state = json.loads(state_path.read_text())
         comparator = state["pending"][0]
-        bits = read_decision(folder / "decision.txt", state["read"], vdd)
+        bits = read_decision(folder / "decision.txt", state["read"], vdd, state["cycle"])
         search.record(state, int(bits[comparator]))
         state["cycle"] += 1
     else:
@@ -353,7 +419,7 @@ def search_step(folder, vdd):
         state["cycle"] = 0
 
     probe = search.next_probe(state)
-    state["read"] = FIRST_EDGE + state["cycle"] * PERIOD + READ_DELAY
+    state["read"] = read_time(state["cycle"])
     state_path.write_text(json.dumps(state))
     if probe is None:
         commands = ["let searching = 0"]
@@ -368,7 +434,7 @@ def search_levels(folder, vdd):
     if state["pending"] is not None:
         raise ValueError("the search stopped with a probe pending; it ran out of cycles")
     log = state["log"]
-    reads = FIRST_EDGE + np.arange(len(log)) * PERIOD + READ_DELAY
+    reads = read_time(np.arange(len(log)))
     time, data = read_table(folder / "search.txt", ["inp", "inn", *BITS], stop=reads[-1] if log else None)
     bits = sample(time, data[:, 2:], reads) > vdd / 2
     for cycle, (comparator, level, bit) in enumerate(log):
@@ -437,16 +503,12 @@ def mismatch_identity_uv(folder):
 # Main
 # ---------------------------------------------------------------------------
 
-def prepare(folder):
-    """Header and netlist from sign-off, or the typical corner when run by hand."""
+def prepare():
+    """Header and netlist that the sign-off tool wrote for this corner and sample."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header:
-        header = folder / "header.spice"
-        header.write_text(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-                          ".temp 27\n.param vdd=1.8\n")
-    if not netlist:
-        netlist = folder / "cells.spice"
-        netlist.write_text("".join((ROOT / "build" / "xschem" / f"{cell}.spice").read_text() for cell in CELLS))
+    if not (header and netlist):
+        sys.exit("adc: SIGNOFF_HEADER and SIGNOFF_NETLIST are not set; run the bench through "
+                 "signoff (make sim runs it at tt)")
     return Path(header).resolve(), Path(netlist).resolve()
 
 
@@ -473,8 +535,11 @@ def noise_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, deck, required):
-    """One ngspice process in its own folder, with its CPU seconds."""
+def simulate(folder, deck, required, failure=None):
+    """One ngspice process in its own folder, with its CPU seconds.
+
+    failure names a file in which a shell step of the deck leaves its reason to stop.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.iterdir():
         if old.is_file() or old.is_symlink():
@@ -499,6 +564,8 @@ def simulate(folder, deck, required):
     if worst > MAX_REVERSAL:
         sys.exit(f"adc: d_cosim stepped back by {worst * 1e12:.1f} ps in {folder}; see {folder / 'ngspice.log'}")
     text = REVERSAL.sub("", text)
+    if failure and (folder / failure).exists():
+        sys.exit(f"adc: the simulation in {folder} stopped: {(folder / failure).read_text().strip()}")
     lost = [name for name in required if not (folder / name).exists()]
     if done.returncode != 0 or "Error" in text or lost:
         sys.exit(f"adc: the simulation in {folder} failed (exit {done.returncode}, missing {lost}); "
@@ -509,6 +576,8 @@ def simulate(folder, deck, required):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--search", type=Path, help="take one step of the clocked search in this folder")
+    parser.add_argument("--reference", action="store_true",
+                        help="reference settings: 10 ps time points through every evaluation, reltol 1e-4")
     args = parser.parse_args()
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     if args.search:
@@ -519,12 +588,12 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     if not ENCODER.exists():
         sys.exit(f"adc: {ENCODER} is missing; run make first")
-    header, netlist = prepare(folder)
+    header, netlist = prepare()
 
     # Trim search
     searching = folder / "search"
-    cpu_search = simulate(searching, search_deck(searching, header, netlist, vdd),
-                          ["identity.txt", "ramp.txt", "search.txt", "search.json"])
+    cpu_search = simulate(searching, search_deck(searching, header, netlist, vdd, args.reference),
+                          ["identity.txt", "ramp.txt", "search.txt", "search.json"], SEARCH_ERROR)
     curves = ramp_curves(searching)
     found, failed, cycles = search_levels(searching, vdd)
     if failed:
@@ -534,7 +603,7 @@ def main():
 
     # Sine with the trim codes from the start
     sine = folder / "sine"
-    cpu_sine = simulate(sine, sine_deck(sine, header, netlist, vdd, codes),
+    cpu_sine = simulate(sine, sine_deck(sine, header, netlist, vdd, codes, args.reference),
                         ["identity.txt", "codes.vcd", "power.txt"])
     identity = mismatch_identity_uv(folder)
     samples = sine_codes(sine)
@@ -555,6 +624,10 @@ def main():
     if missing:
         print("crossings not found: " + " ".join(map(str, missing)))
     print(f"search cycles: {cycles}")
+    predicted = json.loads((searching / "search.json").read_text())["comparators"]
+    print("predicted trips (comparator: LSB): "
+          + " ".join(f"{k}:{predicted[str(k)]['prediction']:.3f}" for k in sorted(found)))
+    print("searched trips (comparator: LSB): " + " ".join(f"{k}:{found[k]:.3f}" for k in sorted(found)))
     print("sine codes: " + " ".join(map(str, samples)))
 
     noiseless = sndr_db(samples, SINE_CYCLES, SAMPLES)

@@ -28,8 +28,12 @@ def write_table(path, time, columns):
     np.savetxt(path, data, header=" ".join(names), comments="")
 
 
-def write_ramp(folder, shifts, delay_lsb=0.3):
-    """Folded input-node voltages that lag the input by delay_lsb on each pass."""
+def write_ramp(folder, shifts, delay_lsb=0.3, copy_shifts=None):
+    """Folded input-node voltages that lag the input by delay_lsb on each pass.
+
+    The copy currents cross where the input nodes do, moved by copy_shifts[k] LSB.
+    """
+    copy_shifts = copy_shifts or {}
     time = np.arange(0, adc.RAMP_END + 1e-12, 0.25e-9)
     level = level_at(time)
     lag = level - level_at(time - delay_lsb / adc.RAMP_RATE)
@@ -42,6 +46,11 @@ def write_ramp(folder, shifts, delay_lsb=0.3):
         late = level_at(time - delay) - adc.SKEW_LEVEL - offset
         columns[f"xadc.{name}.latchp"] = 0.1 + 1e-3 * late
         columns[f"xadc.{name}.latchn"] = 0.1 - 1e-3 * late
+    for k in range(16):
+        shift = shifts.get(k, 0.0) + copy_shifts.get(k, 0.0)
+        current = 20e-6 * np.sin(np.pi * (level - lag - (k - 30) - shift) / 16)
+        columns[adc.COPY_CURRENTS[2 * k]] = -50e-6 - current / 2
+        columns[adc.COPY_CURRENTS[2 * k + 1]] = -50e-6 + current / 2
     write_table(folder / "ramp.txt", time, columns)
 
 
@@ -51,9 +60,11 @@ def test_ramp_search_and_trim_recover_known_offsets(tmp_path):
     own = {k: 0.0 for k in range(16)}
     own[5] = 0.3
     own[11] = -0.45
-    write_ramp(tmp_path, shifts)
+    write_ramp(tmp_path, shifts, copy_shifts={5: 0.3})
 
     adc.search_step(tmp_path, VDD)
+    state = json.loads((tmp_path / "search.json").read_text())
+    assert state["comparators"]["5"]["prediction"] == pytest.approx(adc.ideal_level(adc.SEARCHED[5]) + 0.7, abs=0.02)
     reads, decisions = [], []
     for _ in range(adc.SEARCH_CYCLES):
         state = json.loads((tmp_path / "search.json").read_text())
@@ -111,21 +122,43 @@ def test_cut_ramp_fails(tmp_path):
 def test_decision_file_is_checked(tmp_path):
     path = tmp_path / "decision.txt"
     path.write_text("1e-06 " + " ".join(["1.8"] * 15 + ["0"]))
-    assert adc.read_decision(path, 1e-6, VDD).tolist() == [1] * 15 + [0]
-    with pytest.raises(ValueError, match="expected 1.01e-06"):
-        adc.read_decision(path, 1.01e-6, VDD)
+    assert adc.read_decision(path, 1e-6, VDD, 4).tolist() == [1] * 15 + [0]
+    with pytest.raises(ValueError, match="cycle 4: the transient stopped at 1e-06 s, where the read was due at 1.01e-06 s"):
+        adc.read_decision(path, 1.01e-6, VDD, 4)
     path.write_text("1e-06 " + " ".join(["1.8"] * 15 + ["0.9"]))
-    with pytest.raises(ValueError, match="between logic levels"):
-        adc.read_decision(path, 1e-6, VDD)
+    with pytest.raises(ValueError, match="cycle 4: comparator outputs between logic levels"):
+        adc.read_decision(path, 1e-6, VDD, 4)
     path.write_text("1e-06 1.8 0")
     with pytest.raises(ValueError, match="16 bits"):
-        adc.read_decision(path, 1e-6, VDD)
+        adc.read_decision(path, 1e-6, VDD, 4)
+
+
+def test_a_missed_stop_ends_the_search_by_name(tmp_path):
+    write_ramp(tmp_path, {})
+    adc.search_step(tmp_path, VDD)
+    state = json.loads((tmp_path / "search.json").read_text())
+    (tmp_path / "decision.txt").write_text("3.172e-06 " + " ".join(["0"] * 16))
+    with pytest.raises(SystemExit, match="cycle 0: the transient stopped at 3.172e-06 s"):
+        adc.search_step(tmp_path, VDD)
+    assert f"{state['read']:.6g} s" in (tmp_path / adc.SEARCH_ERROR).read_text()
+    assert (tmp_path / "search.cmd").read_text().endswith("let searching = 0\n")
+
+
+def test_every_read_is_a_forced_time_point():
+    reads = [adc.read_time(cycle) for cycle in range(adc.SEARCH_CYCLES)]
+    assert set(reads) <= set(adc.search_marks(False))
+    marks = np.array(adc.search_marks(True))
+    assert set(reads) <= set(marks) and np.all(np.diff(marks) > 0)
+    # The reference forces 10 ps points from just before each edge through its read
+    edge = adc.FIRST_EDGE + 7 * adc.PERIOD
+    inside = marks[(marks > edge - 40e-12) & (marks < edge + adc.READ_DELAY)]
+    assert np.max(np.diff(inside)) <= adc.REFERENCE_STEP * 1.001
 
 
 def test_search_log_must_match_the_record(tmp_path):
     state = {"pending": None, "log": [[3, 0.5, 1]], "comparators": {}}
     (tmp_path / "search.json").write_text(json.dumps(state))
-    read = adc.FIRST_EDGE + adc.READ_DELAY
+    read = adc.read_time(0)
     time = np.array([0, read - 1e-9, read + 1e-9])
     columns = {"inp": np.zeros(3), "inn": np.zeros(3)} | {f"c{k}": np.zeros(3) for k in range(16)}
     write_table(tmp_path / "search.txt", time, columns)
