@@ -62,6 +62,10 @@ SEARCH_LEAD     = 8e-9
 # the next edge, against 7 ns at 3 ns, where an expansion move left up to
 # 0.15 LSB behind.
 READ_DELAY      = 2e-9
+# After a larger move the level is held one more cycle and that decision
+# discarded: 8 ns after a 6 LSB move the front end still lagged by about
+# 0.03 LSB.
+HOLD_MOVE_LSB   = 2.0
 WARMUP_CYCLES   = 0
 SEARCH_CYCLES   = 160
 GRID            = np.arange(-RAMP_LIMIT + 0.5, RAMP_LIMIT - 0.5 + 1e-9, 0.01)
@@ -410,15 +414,22 @@ def take_step(folder, vdd):
     state_path = folder / "search.json"
     if state_path.exists():
         state = json.loads(state_path.read_text())
-        comparator = state["pending"][0]
         bits = read_decision(folder / "decision.txt", state["read"], vdd, state["cycle"])
-        search.record(state, int(bits[comparator]))
+        if state["held"]:
+            state["held"] = False
+            probe = state["pending"]
+        else:
+            search.record(state, int(bits[state["pending"][0]]))
+            state["reads"].append(state["cycle"])
+            probe = search.next_probe(state)
         state["cycle"] += 1
     else:
-        state = plan_search(folder)
-        state["cycle"] = 0
+        state = plan_search(folder) | {"cycle": 0, "held": False, "reads": [], "level": KNOTS[-1][1]}
+        probe = search.next_probe(state)
 
-    probe = search.next_probe(state)
+    if probe is not None:
+        state["held"] = abs(probe[1] - state["level"]) > HOLD_MOVE_LSB
+        state["level"] = probe[1]
     state["read"] = read_time(state["cycle"])
     state_path.write_text(json.dumps(state))
     if probe is None:
@@ -434,15 +445,17 @@ def search_levels(folder, vdd):
     if state["pending"] is not None:
         raise ValueError("the search stopped with a probe pending; it ran out of cycles")
     log = state["log"]
-    reads = read_time(np.arange(len(log)))
+    reads = read_time(np.array(state["reads"]))
+    if len(reads) != len(log):
+        raise ValueError(f"the search logged {len(log)} decisions at {len(reads)} reads")
     time, data = read_table(folder / "search.txt", ["inp", "inn", *BITS], stop=reads[-1] if log else None)
     bits = sample(time, data[:, 2:], reads) > vdd / 2
-    for cycle, (comparator, level, bit) in enumerate(log):
-        if bits[cycle, comparator] != bit:
+    for row, (cycle, (comparator, level, bit)) in enumerate(zip(state["reads"], log)):
+        if bits[row, comparator] != bit:
             raise ValueError(f"cycle {cycle}: the search logged bit {bit} of comparator {comparator}, "
-                             f"the record holds {int(bits[cycle, comparator])}")
+                             f"the record holds {int(bits[row, comparator])}")
     found, failed = search.results(state)
-    return found, failed, len(log)
+    return found, failed, state["cycle"]
 
 
 # ---------------------------------------------------------------------------

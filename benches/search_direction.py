@@ -17,8 +17,8 @@ from gibfold import search  # noqa: E402
 from gibfold.ramp import crossing_level  # noqa: E402
 from gibfold.transitions import ideal_level  # noqa: E402
 
-# Each probe is read one cycle after a cycle parked this far above or below
-# it, so that every read follows a move of that size.
+# Each probe follows a cycle parked this far above or below it, so that
+# every read comes after a move of that size.
 JUMP_LSB    = 6.0
 COMPARATORS = [2, 5]
 DIRECTIONS  = ["above", "below"]
@@ -28,25 +28,28 @@ def start(folder):
     curves = adc.ramp_curves(folder, copies=True)
     predictions = {k: crossing_level(adc.GRID, curves[:, k], 0.0, ideal_level(adc.SEARCHED[k])) for k in COMPARATORS}
     rising = {k: adc.rising(adc.SEARCHED[k]) for k in COMPARATORS}
-    return {"phase": 0, "cycle": 0, "parked": False, "predictions": predictions, "rising": rising,
+    return {"phase": 0, "cycle": 0, "stage": "read", "predictions": predictions, "rising": rising,
             "search": search.start(predictions, rising), "found": {}}
 
 
 def take_step(folder, vdd):
+    """Each probe takes a parked cycle, a held cycle as the adc search would after
+    such a move, and the read; only the read is recorded."""
     path = folder / "direction.json"
     if path.exists():
         state = json.loads(path.read_text())
         bits = adc.read_decision(folder / "decision.txt", state["read"], vdd, state["cycle"])
-        if not state["parked"]:
+        if state["stage"] == "read":
             comparator = state["search"]["pending"][0]
             search.record(state["search"], int(bits[comparator]))
         state["cycle"] += 1
     else:
         state = start(folder)
 
-    if state["parked"]:
+    level = None
+    if state["stage"] in ("park", "hold"):
         level = state["search"]["pending"][1]
-        state["parked"] = False
+        state["stage"] = "read" if state["stage"] == "hold" or JUMP_LSB <= adc.HOLD_MOVE_LSB else "hold"
     else:
         probe = search.next_probe(state["search"])
         while probe is None and state["phase"] < len(DIRECTIONS):
@@ -59,11 +62,10 @@ def take_step(folder, vdd):
                 state["search"] = search.start({int(k): v for k, v in state["predictions"].items()},
                                                {int(k): v for k, v in state["rising"].items()})
                 probe = search.next_probe(state["search"])
-        level = None
         if probe is not None:
             sign = 1 if DIRECTIONS[state["phase"]] == "above" else -1
             level = probe[1] + sign * JUMP_LSB
-            state["parked"] = True
+            state["stage"] = "park"
 
     state["read"] = adc.read_time(state["cycle"])
     path.write_text(json.dumps(state))

@@ -91,6 +91,11 @@ def test_ramp_search_and_trim_recover_known_offsets(tmp_path):
 
     found, failed, cycles = adc.search_levels(tmp_path, VDD)
     assert failed == [] and cycles < 100
+    # Every move of more than HOLD_MOVE_LSB is followed by a discarded cycle
+    state = json.loads((tmp_path / "search.json").read_text())
+    levels = [level for _, level, _ in state["log"]]
+    jumps = sum(abs(b - a) > adc.HOLD_MOVE_LSB for a, b in zip([0.0] + levels, levels))
+    assert len(state["reads"]) == len(levels) and cycles == len(levels) + jumps
     curves = adc.ramp_curves(tmp_path)
     codes, untrimmed, residual, trips, missing = adc.trim_codes(curves, found)
     assert missing == [] and len(trips) == 65
@@ -156,7 +161,7 @@ def test_every_read_is_a_forced_time_point():
 
 
 def test_search_log_must_match_the_record(tmp_path):
-    state = {"pending": None, "log": [[3, 0.5, 1]], "comparators": {}}
+    state = {"pending": None, "log": [[3, 0.5, 1]], "reads": [0], "cycle": 1, "comparators": {}}
     (tmp_path / "search.json").write_text(json.dumps(state))
     read = adc.read_time(0)
     time = np.array([0, read - 1e-9, read + 1e-9])
