@@ -232,6 +232,51 @@ number, and its post script names each one from its nets in the run's
 cells.spice (gibfold/headroom.py, core_names), so the headroom row still
 covers every pair, tail finger and division unit of the drawn core.
 
+1.20 The integrator flipped regenerating latches
+------------------------------------------------
+
+The clocked trip search did not repeat between solver settings
+(section 3.2), and the pending list carried it as
+comparator_decision_memory. The cause is the trapezoidal rule. A
+regenerating latch grows as exp(t/tau) with tau of 50 to 70 ps, and the
+rule multiplies such a mode by (1 + h/2tau)/(1 - h/2tau) each step, which
+turns negative once the step h exceeds 2 tau. The search deck ran at
+ngspice's default trtol of 7 with steps of up to 5 ns, so the step control
+allowed 0.13 to 0.23 ns steps during regeneration, and every latch within
+1 to 2 LSB of its trip was flipped in the same step. The sine deck was not
+affected, because ngspice lowers trtol to 1 for the whole circuit once the
+encoder's XSPICE bridges are in it. Every deck that clocks a latch now sets
+`option trtol=1` itself. Section 3.7 gives the check against a reference
+run.
+
+1.21 The search read before the front end had settled
+-----------------------------------------------------
+
+The search moved its level 3 ns after each edge and read the next decision
+7 ns later, when a 2 LSB move still left 0.3 to 2.4 % of itself in the
+folded signals. The level is now moved 2 ns after the edge, at the read,
+and a move of more than 2 LSB is held one more cycle, whose decision is
+discarded. benches/search_direction.py checks it. It searches comparators
+2 and 5 twice, each probe read after a cycle parked 6 LSB above the probe
+and then 6 LSB below it. At tt, sample 2, with the move at 2 ns but no held
+cycle, the two directions differed by 0.063 LSB for both comparators. With
+the held cycle they agreed exactly (5.685 and 4.626 LSB, 60 cycles,
+12.0 CPU-minutes). Both runs are from the clock-low circuit of the CI run
+of 1cf7808, before the VBC decoupling of section 1.23.
+
+1.22 A search stop missed in a fresh clone
+------------------------------------------
+
+`make sim` in a fresh clone once ran past a search stop, read its decision
+at the transient's end and failed with a message that named no cycle.
+Every read instant is now a forced time point of the deck (a knot of a
+0 V source) as well as a stop, the read instants are whole picoseconds so
+that the deck's printed value and the bench's agree to the bit, and a step
+that finds the transient stopped elsewhere ends the search with its cycle,
+the time reached and the time due. `make sim` now runs the adc bench
+through `signoff sim` at tt without mismatch, on the extracted core and the
+tool's own header, as the sign-off does.
+
 2. Limits and their attempts
 ============================
 

@@ -280,3 +280,121 @@ severity, fix and the bench that covers it.
        while a sensitivity estimate gives about 3.9 %, kept open as
        bias_spread_estimate.
      - bias bench, rows bias_spread_*
+
+4. Findings on the whole converter
+==================================
+
+The whole converter was reviewed after it passed its sign-off, from the
+netlists, the layout script and the benches, with short simulations of the
+reviewers' own. The table gives each finding's case, severity, fix and the
+run that covers it. Findings marked open are not taken into the design yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - At ngspice's default trtol of 7 and steps up to 5 ns, the
+       trapezoidal rule flipped every latch within 1 to 2 LSB of its trip
+       in one step longer than twice the latch's 50 to 70 ps time
+       constant, so searched trips, trim codes and model offsets moved
+       between solver settings.
+     - Serious
+     - Every deck that clocks a latch runs at trtol = 1, checked against a
+       reference run with 10 ps time points through each evaluation and
+       reltol 1e-4. comparator_decision_memory is off the pending list.
+     - adc, model and agreement benches; reference run in the design
+       notes, section 3.2
+   * - R28
+     - The search moved the input 3 ns after the edge, so an expansion
+       move of 3.2 to 6.4 LSB left up to 0.15 LSB unsettled at the next
+       decision.
+     - Serious
+     - The level is read and moved 2 ns after the edge, which leaves the
+       front end 8 ns.
+     - benches/search_direction.py run in the design notes, section 3.2
+   * - R29
+     - The kickback of eighteen comparators lifted VBC by 0.12 to 0.15 V in
+       every evaluation and pulled its clock-low level down over 16 cycles.
+     - Serious
+     - MOS capacitors on VBC beside every comparator. The headroom row
+       covers the losing side's copy and cascode devices during
+       evaluation.
+     - trim bench (headroom_margin), startup and stability benches
+   * - R30
+     - The core's tail current returns through thin metal 1 to one VSS
+       label.
+     - Serious
+     - Open, with the core's redraw.
+     -
+   * - R31
+     - Unequal gate tracks spread the folders' delay by 90 ps, and the
+       output buses couple unevenly.
+     - Serious
+     - Open, with the core's redraw.
+     -
+   * - R32
+     - The folder pairs are not drawn to match.
+     - Serious
+     - Open, with the core's redraw.
+     -
+   * - R33
+     - The core's bench cannot tell its layout from its schematic.
+     - Serious
+     - Open, with the core's redraw.
+     -
+   * - R34
+     - The agreement row is handed the transistors' own crossings.
+     - Serious
+     - Open, with the model's rework.
+     -
+   * - R35
+     - The encoder bench passes an unknown code.
+     - Serious
+     - Open, with the model's rework.
+     -
+   * - R36
+     - `make sim` missed a stop of its search in a fresh clone and failed
+       without saying where.
+     - Serious
+     - `make sim` runs the adc bench through `signoff sim` at tt without
+       mismatch, on the extracted core and the tool's header. Every read is
+       a forced time point, and a late stop ends the search with its cycle
+       and both times.
+     - `make sim` run in a fresh clone (README), pytest
+   * - R37
+     - The model's bandwidth is never checked.
+     - Minor
+     - Open, with the model's rework.
+     -
+   * - R38
+     - Comments and figures that no run reproduces.
+     - Minor
+     - The VBC, reset device and SR latch notes of the comparator and bias
+       sheets now give measured figures. The model's and the core's figures
+       are open with their rework.
+     - comparator and bias sheets
+   * - R39
+     - The copy pair sets most of the comparator's untrimmed offset.
+     - Minor
+     - No row requires a fix. The search starts each bisection where the
+       copy currents cross on the clock-low ramp, which already holds the
+       pair's offset. The pair's size is open until the comparator is
+       drawn.
+     - adc bench (predicted and searched trips printed)
+   * - R40
+     - The converter wraps beyond full scale.
+     - Serious
+     - Open, with the overrange comparators.
+     -
+   * - R41
+     - Overrange comparators on the ladder's end pair would leave no
+       margin.
+     - Serious
+     - Open, with the overrange comparators.
+     -
