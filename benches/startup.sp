@@ -71,7 +71,7 @@ vspread spread_marker 0 {spread_start}
 * so that a dead or saturated bias cannot pass by settling at once.
 .control
 set num_threads=1
-save vdd ramp_marker stop_marker spread_marker
+save vdd ramp_marker stop_marker spread_marker xadc.vbc
 + @m.xadc.xfront.xpre5.xm5.msky130_fd_pr__nfet_01v8[id]
 + @m.xadc.xfront.xmsbhi.xmt.msky130_fd_pr__nfet_01v8[id]
 + @m.xadc.xfront.xbias.xmp5.msky130_fd_pr__pfet_01v8[id]
@@ -101,6 +101,7 @@ meas tran cascode_bias avg cascode from=$&from_time to=$&stop_time
 meas tran trim_unit avg trim from=$&from_time to=$&stop_time
 meas tran vbc_bias avg vbc from=$&from_time to=$&stop_time
 meas tran reference_current avg reference from=$&from_time to=$&stop_time
+meas tran vbc_level avg v(xadc.vbc) from=$&from_time to=$&stop_time
 
 * Folder tail while VREFP = VREFN, held up by the fixed share
 meas tran equal_refs_tail find folder at=$&equal_time
@@ -118,6 +119,13 @@ meas tran cascode_settled when cascode_error=0.02 cross=last
 meas tran trim_settled when trim_error=0.02 cross=last
 meas tran vbc_settled when vbc_error=0.02 cross=last
 meas tran reference_settled when reference_error=0.02 cross=last
+
+* VBC's own voltage, which its decoupling slows while MN9's current is
+* already settled: last exit from a 2 mV band, reported without a row
+let vbc_offset = abs(v(xadc.vbc) - vbc_level)
+meas tran vbc_level_settled when vbc_offset=2m cross=last
+let window_end = ramp_end + 1u
+meas tran vbc_window find vbc_offset at=$&window_end
 
 let last = folder_settled
 if cascode_settled > last
@@ -138,6 +146,8 @@ if reference_last > last
 end
 let settle = (last - ramp_end) * 1e9
 let reference_settle = (reference_last - ramp_end) * 1e9
+let vbc_level_settle = (vbc_level_settled - ramp_end) * 1e9
+let vbc_window_mv = vbc_window * 1e3
 
 * Expected ranges over every corner and temperature
 let dead = 0
@@ -153,7 +163,7 @@ end
 if trim_unit < 0.2u | trim_unit > 1.5u
   let dead = 1
 end
-if vbc_bias < 3u | vbc_bias > 30u
+if vbc_bias < 40u | vbc_bias > 300u
   let dead = 1
 end
 if reference_current < 40u | reference_current > 100u
@@ -178,6 +188,9 @@ echo "trim_unit_ua = $&trim_ua"
 echo "vbc_bias_ua = $&vbc_ua"
 echo "reference_current_ua = $&reference_ua"
 echo "folder_tail_equal_refs_ua = $&equal_ua"
+echo "vbc_level_v = $&vbc_level"
+echo "vbc_level_settle_ns = $&vbc_level_settle"
+echo "vbc_level_error_1us_mv = $&vbc_window_mv"
 echo "reference_settle_ns = $&reference_settle"
 echo "settle_ns = $&settle"
 .endc

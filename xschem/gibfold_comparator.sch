@@ -13,8 +13,8 @@ C {opin.sym} -700 -290 0 0 {name=p6 lab=Q}
 C {opin.sym} -700 -260 0 0 {name=p7 lab=QB}
 C {ipin.sym} -700 -230 0 0 {name=p8 lab=VBC}
 T {gibfold_comparator: current comparator with cascode mirror input} -700 -680 0 0 0.4 0.4 {}
-T {VBC is about 0.95 V at tt, from one diode-connected} -700 -160 0 0 0.2 0.2 {}
-T {pfet_01v8_lvt W=3.2 L=2 fed from the folder tail} -700 -140 0 0 0.2 0.2 {}
+T {VBC is 0.849 V at tt with CLK low and 0.844 V before each edge once clocked, from one} -700 -160 0 0 0.2 0.2 {}
+T {diode-connected pfet_01v8_lvt W=42.4 L=2 fed from a folder-tail copy} -700 -140 0 0 0.2 0.2 {}
 T {Input mirrors} 0 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -440 0 0 {name=MINP[1:0] L=0.5 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -470 0 1 {name=l9 lab=VDD}
@@ -70,7 +70,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l49 lab=LATCHP}
 C {lab_pin.sym} -20 200 0 0 {name=l50 lab=CLKB}
 C {lab_pin.sym} 20 230 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l52 lab=VSS}
-T {holds the node near 40 mV at 55 uA} 60 180 0 0 0.2 0.2 {}
+T {holds the node at 44 mV at 44 uA (tt)} 60 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 200 0 0 {name=MRESETN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 470 170 0 1 {name=l53 lab=LATCHN}
 C {lab_pin.sym} 430 200 0 0 {name=l54 lab=CLKB}
@@ -127,13 +127,13 @@ C {lab_pin.sym} 2420 10 0 1 {name=l85 lab=VDD}
 C {lab_pin.sym} 2380 40 0 0 {name=l86 lab=SETB}
 C {lab_pin.sym} 2420 70 0 1 {name=l87 lab=Q}
 C {lab_pin.sym} 2420 40 0 1 {name=l88 lab=VDD}
-T {drives 20 fF of encoder input} 2460 20 0 0 0.2 0.2 {}
+T {drives up to 53 fF: 51 fF of wire (C0, C15) and a flip-flop pin} 2460 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2850 40 0 0 {name=MSETP2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2870 10 0 1 {name=l89 lab=VDD}
 C {lab_pin.sym} 2830 40 0 0 {name=l90 lab=QB}
 C {lab_pin.sym} 2870 70 0 1 {name=l91 lab=Q}
 C {lab_pin.sym} 2870 40 0 1 {name=l92 lab=VDD}
-T {drives 20 fF of encoder input} 2910 20 0 0 0.2 0.2 {}
+T {drives up to 53 fF: 51 fF of wire (C0, C15) and a flip-flop pin} 2910 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 200 0 0 {name=MSETN1 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 170 0 1 {name=l93 lab=Q}
 C {lab_pin.sym} 2380 200 0 0 {name=l94 lab=QB}
@@ -170,3 +170,12 @@ C {lab_pin.sym} 3280 340 0 0 {name=l114 lab=RESETB}
 C {lab_pin.sym} 3320 370 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 3320 340 0 1 {name=l116 lab=VSS}
 T {matches MSETN2} 3360 320 0 0 0.2 0.2 {}
+T {Cascode bias decoupling} 2400 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -440 0 0 {name=MDECAP L=1 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 -470 0 1 {name=l201 lab=VDD}
+C {lab_pin.sym} 2380 -440 0 0 {name=l202 lab=VBC}
+C {lab_pin.sym} 2420 -410 0 1 {name=l203 lab=VDD}
+C {lab_pin.sym} 2420 -440 0 1 {name=l204 lab=VDD}
+T {VBC to VDD, about 1.8 pF: eighteen comparators each kick about 40 fC into VBC,} 2460 -480 0 0 0.2 0.2 {}
+T {so VBC moves about 15 mV in an evaluation. pfet lvt, because VDD - VBC is MP10's VSG} 2460 -460 0 0 0.2 0.2 {}
+T {and keeps it inverted at every corner. L = 1 um keeps its channel RC short.} 2460 -440 0 0 0.2 0.2 {}

@@ -89,7 +89,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l35 lab=LATCHP}
 C {lab_pin.sym} -20 200 0 0 {name=l36 lab=CLKB}
 C {lab_pin.sym} 20 230 0 1 {name=l37 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l38 lab=VSS}
-T {holds the node near 40 mV at 55 uA} 60 180 0 0 0.2 0.2 {}
+T {holds the node at 44 mV at 44 uA (tt), as in the fine comparator} 60 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 200 0 0 {name=MRESETN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 470 170 0 1 {name=l39 lab=LATCHN}
 C {lab_pin.sym} 430 200 0 0 {name=l40 lab=CLKB}
@@ -146,13 +146,13 @@ C {lab_pin.sym} 2420 10 0 1 {name=l71 lab=VDD}
 C {lab_pin.sym} 2380 40 0 0 {name=l72 lab=SETB}
 C {lab_pin.sym} 2420 70 0 1 {name=l73 lab=Q}
 C {lab_pin.sym} 2420 40 0 1 {name=l74 lab=VDD}
-T {drives 20 fF of encoder input} 2460 20 0 0 0.2 0.2 {}
+T {drives 59 fF: 57 fF of wire to the encoder and a flip-flop pin} 2460 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2850 40 0 0 {name=MSETP2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2870 10 0 1 {name=l75 lab=VDD}
 C {lab_pin.sym} 2830 40 0 0 {name=l76 lab=QB}
 C {lab_pin.sym} 2870 70 0 1 {name=l77 lab=Q}
 C {lab_pin.sym} 2870 40 0 1 {name=l78 lab=VDD}
-T {drives 20 fF of encoder input} 2910 20 0 0 0.2 0.2 {}
+T {drives 59 fF: 57 fF of wire to the encoder and a flip-flop pin} 2910 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 200 0 0 {name=MSETN1 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 170 0 1 {name=l79 lab=Q}
 C {lab_pin.sym} 2380 200 0 0 {name=l80 lab=QB}
@@ -189,3 +189,12 @@ C {lab_pin.sym} 3280 340 0 0 {name=l100 lab=RESETB}
 C {lab_pin.sym} 3320 370 0 1 {name=l101 lab=VSS}
 C {lab_pin.sym} 3320 340 0 1 {name=l102 lab=VSS}
 T {matches MSETN2} 3360 320 0 0 0.2 0.2 {}
+T {Cascode bias decoupling} 1800 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -440 0 0 {name=MDECAP L=1 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 -470 0 1 {name=l201 lab=VDD}
+C {lab_pin.sym} 1780 -440 0 0 {name=l202 lab=VBC}
+C {lab_pin.sym} 1820 -410 0 1 {name=l203 lab=VDD}
+C {lab_pin.sym} 1820 -440 0 1 {name=l204 lab=VDD}
+T {VBC to VDD, about 1.8 pF: eighteen comparators each kick about 40 fC into VBC,} 1860 -480 0 0 0.2 0.2 {}
+T {so VBC moves about 15 mV in an evaluation. pfet lvt, because VDD - VBC is MP10's VSG} 1860 -460 0 0 0.2 0.2 {}
+T {and keeps it inverted at every corner. L = 1 um keeps its channel RC short.} 1860 -440 0 0 0.2 0.2 {}
