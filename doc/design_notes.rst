@@ -1419,3 +1419,247 @@ CPU-minutes) the largest gap was 0.0049 LSB, at transition 40. The trim
 codes moved the transistor levels by up to 0.39 LSB, the model and the
 transistors differed by at most 0.011 LSB before trim, and after trim the
 transistor levels lay within 0.255 LSB of ideal.
+
+10. Cascode bias of the comparators
+===================================
+
+VBC, the gate of the comparators' input cascodes (MOCASP and MOCASN in the
+sixteen fine and two coarse comparators), comes from the bias cell: MN9, of
+one folder tail's size (W = 60 um, L = 1.3 um, gate on VTAIL, 134 uA at tt),
+pulls through the lvt diode MP10 (W = 42.4 um, L = 2 um) from VDD. Each
+comparator decouples VBC locally with MDECAP, a pfet_01v8_lvt of W = 240 um,
+L = 1 um in 24 fingers, gate on VBC and source, drain and body on VDD. That
+is about 1.8 pF a comparator and 32 pF in all, beside the 1 pF MIM capacitor
+XC9 in the bias cell, the 36 cascode gates and 197 fF of estimated wire.
+
+10.1 Kickback and the size of the decoupling
+--------------------------------------------
+
+In each evaluation the winning side's cascode goes into triode as its copy
+node rises toward VDD, and each comparator puts about 40 fC on VBC. With
+only XC9, the cascode gates and the wire, VBC rose by 172 to 178 mV in
+every evaluation, and rectification in MP10 pulled its value before each
+edge 49 to 63 mV below the clock-low level over 14 to 23 cycles.
+Eighteen kicks of 40 fC need about 36 pF in all for a rise of 20 mV, so
+the MOS capacitor was sized at 240 um^2 a comparator.
+
+The MOS capacitor's gate-to-channel voltage must keep it inverted at every
+corner. VBC is lowest at ss_cold (0.47 to 0.53 V), where an nfet with its
+gate on VBC and its channel on VSS is not inverted, while VDD - VBC is
+MP10's own VSG and so always above an lvt pfet's threshold. The table below
+gives the small-signal capacitance of a 10 um x 1 um device at each
+corner's clocked VBC before the change (AC at 1 MHz, a scratch deck in
+build/vbc/capdev).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VBC
+     - nfet_01v8 on VSS
+     - nfet_01v8_lvt on VSS
+     - pfet_01v8_lvt on VDD
+     - pfet_01v8 on VDD
+   * - tt, 0.791 V
+     - 74.7 fF
+     - 75.2 fF
+     - 74.8 fF
+     - 52.6 fF
+   * - ss_cold, 0.466 V
+     - 41.6 fF
+     - 54.3 fF
+     - 76.4 fF
+     - 67.1 fF
+   * - ff_hot, 1.105 V
+     - 79.1 fF
+     - 78.5 fF
+     - 72.8 fF
+     - 40.1 fF
+
+The pfet_01v8_lvt stays within 5 % over the corners and was chosen. L =
+1 um keeps the channel's RC well under the kickback's edges.
+
+10.2 Generator current
+----------------------
+
+A capacitor to VDD holds VBC near VDD at power-up, and MN9 must then pull it
+down by one VSG. With the decoupling and the first generator (MN9 W =
+4.9 um, 7 to 16.5 uA; MP10 W = 3.2 um), the start-up bench at ss_cold and
+85 C left VBC at 1.271 V 1 us after the 10 ns ramp and at 0.988 V after
+the 10 us ramp, against an operating point of 0.828 V (whole converter,
+CLK low, build/vbc/op), and still falling at the end of the run. MN9's
+7 uA slews about 36 pF at 0.2 V/us, and MP10's transconductance of 32 uS
+gives a settling time constant near 1 us. The start-up row did not see it
+(963.96 ns), because it meters VBC only through MN9's current. In the
+clocked transient at tt the value before each edge was still falling
+after 40 cycles (2.2 mV by then).
+
+MN9 and MP10 were therefore scaled by 12.2: MN9 is one folder tail
+(W = 60 um), and MP10 is W = 42.4 um, 8 % above the scaled 39.2 um, because
+the scaled pair set VBC 16 to 25 mV lower (the narrow devices' thresholds
+differ from the wide ones', in operating points of the whole converter
+with CLK low, build/vbc/op). VBC with CLK low then moved by +1.1 mV at tt,
+-6.7 mV at ss_cold and +8.5 mV at ff_hot (section 10.3). MP10's
+transconductance is 446 uS at ss_cold and 85 C, a time constant of about
+80 ns on 36 pF. MN9 carries 134 uA at tt and 27 C, and 85.6 to 221.5 uA
+over the start-up bench's corners and temperatures (6.8 to 16.5 uA
+before). Because the current scales with MN9's width, the bias cell takes
+about 0.22 mW more at tt.
+
+The start-up bench now prints VBC's final voltage, the time of its last
+exit from a 2 mV band, and its distance from its final value 1 us after
+the ramp (vbc_level_v, vbc_level_settle_ns and vbc_level_error_1us_mv).
+These figures have no row. The expected range of MN9's current in that
+bench is 40 to 300 uA.
+
+10.3 VBC in a clocked transient
+-------------------------------
+
+benches/blocks/vbc_kickback.py builds the adc bench's converter deck
+(benches/adc.py, converter()) with a constant input at mid-scale, every
+comparator at trim code 16, and 40 clock cycles from 60 ns, with `option
+trtol=1` for the latches' regeneration. It reads VBC's clock-low value just
+before the first edge, its value 0.1 ns before each edge, its rise in each
+cycle above that value, and the number of cycles until the value before
+the edge stays within 2 mV of the last cycle's. The extracted core of the
+sign-off was used (build/vbc/gibfold_core.extracted.spice, copied from a
+`signoff sim` run). Each corner took one command::
+
+    python3 benches/blocks/vbc_kickback.py --corner CORNER \
+        --core build/vbc/gibfold_core.extracted.spice --out build/vbc/after
+
+The table below gives the figures on the netlists of commit fd57d1f
+(before) and on the changed ones (after).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, before
+     - tt, after
+     - ss_cold, before
+     - ss_cold, after
+     - ff_hot, before
+     - ff_hot, after
+   * - Clock-low VBC
+     - 0.8477 V
+     - 0.8488 V
+     - 0.5288 V
+     - 0.5221 V
+     - 1.1544 V
+     - 1.1629 V
+   * - Final VBC before an edge
+     - 0.7912 V
+     - 0.8436 V
+     - 0.4661 V
+     - 0.5161 V
+     - 1.1049 V
+     - 1.1586 V
+   * - Drift over the warm-up
+     - 56.5 mV
+     - 5.2 mV
+     - 62.7 mV
+     - 6.0 mV
+     - 49.5 mV
+     - 4.3 mV
+   * - Largest rise in an evaluation
+     - 175.2 mV
+     - 15.2 mV
+     - 172.0 mV
+     - 15.4 mV
+     - 177.5 mV
+     - 14.9 mV
+   * - Cycles until within 2 mV of final
+     - 19
+     - 6
+     - 14
+     - 5
+     - 23
+     - 7
+
+VBC now moves at most 15.4 mV in an evaluation, against 20 mV allowed.
+The same runs gave the latch nodes of slice 6 at the end of reset as
+43.6 mV with 43.6 uA in the reset device at tt (65.4 mV at 66.4 uA at
+ss_cold, 30.8 mV at 31.5 uA at ff_hot), which the comparators' notes now
+give in place of 40 mV at 55 uA. The SR latches' load is 51 fF of wire
+and a 2.0 fF flip-flop pin on C0 and C15 and 57 fF and a pin on MSB_HI and
+MSB_LO, from the analog level's wire estimates.
+
+10.4 Start-up and stability
+---------------------------
+
+The start-up and stability benches were run at every corner on the
+changed netlists (`signoff sim signoff/gibfold.toml stability startup -j 3
+--corner tt,ss_cold,ff_hot --out build/signoff/vbc_final`, extracted core,
+other cells from their schematics). Every row was met. The table below
+gives the worst figure of each row at each corner over the bench's own
+temperatures and ramps, and VBC's settling, which has no row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Start-up settling (startup, at most 1,000 ns)
+     - 847.3 ns
+     - 964.3 ns
+     - 741.5 ns
+   * - Folder tail, equal references (startup_late_references, at least 10 uA)
+     - 32.2 uA
+     - 21.2 uA
+     - 40.6 uA
+   * - Reference start-up (reference_startup, at most 1,000 ns)
+     - 193.35 ns
+     - 222.3 ns
+     - 185.3 ns
+   * - Servo phase margin at the corner (stability)
+     - 89.0 deg
+     - 80.1 deg
+     - 85.0 deg
+   * - Reference loop margin at the corner (reference_stability)
+     - 67.5 deg
+     - 64.6 deg
+     - 69.3 deg
+   * - Servo margin, -40 and 85 C (stability_temperature)
+     - 76.2 deg
+     - 80.1 deg
+     - 77.5 deg
+   * - Reference loop margin, -40 and 85 C (reference_stability_temperature)
+     - 65.0 deg
+     - 64.6 deg
+     - 65.7 deg
+   * - VBC's last exit from 2 mV of its final value
+     - 877.3 ns
+     - 977.5 ns
+     - 797.6 ns
+   * - VBC's distance from its final value 1 us after the ramp
+     - 0.47 mV
+     - 1.54 mV
+     - 0.22 mV
+
+Against the same start-up runs before the change (commit fd57d1f, the
+same command at each corner), settling moved by 1.9 ns or less in every
+run (964.55 ns before at ss_cold, 85 C, 10 ns ramp, which still sets the
+margin) and the reference start-up by 0.01 ns or less. The folder tail
+with equal references fell from 22.9 to 21.2 uA (-7.5 %) at ss_cold,
+-40 C, 10 ns ramp, and rose by 1.1 % at tt, -40 C, 10 ns ramp. It is
+read 175 ns after the ramp, while the bias is still settling, and the
+cause of the change was not traced. Every other start-up figure moved by
+less than 1 %. At tt the servo margin went from 89.43 to 89.05 deg and
+the reference loop's stayed at 67.50 deg (stability was run before the
+change at tt only). VBC's own settling ends within the 1 us window in
+every run, with 22 ns to spare at ss_cold, 85 C and the 10 us ramp.
+
+10.5 Failures met
+-----------------
+
+1. The first device considered, an nfet with its gate on VBC and its
+   channel on VSS, is not inverted at ss_cold, where VBC sits at 0.47 to
+   0.53 V (table in section 10.1). The capacitor was taken from VBC to VDD
+   with a pfet_01v8_lvt.
+2. With the decoupling and the first generator, VBC was still 0.44 V
+   above its operating point 1 us after a 10 ns ramp at ss_cold and 85 C,
+   while every bias current, and so the start-up row, had settled
+   (section 10.2). MN9 and MP10 were scaled by 12.2, and MP10 was widened
+   by a further 8 % to keep VBC's level.
