@@ -1654,9 +1654,9 @@ every run, with 22 ns to spare at ss_cold, 85 C and the 10 us ramp.
 Because VBC's level moved by up to 8.5 mV, the trim bench was run at
 ss_cold, where the headroom row is tightest (`signoff sim
 signoff/gibfold.toml trim --corner ss_cold -j 3 --out
-build/signoff/vbc_trim`). Its rows were met with the figures of section
-2.1: span 3.027 LSB and headroom margin 50.9 mV (division units) at
--40 C, largest step 0.290 LSB at 85 C. The comparators' own least margin
+build/signoff/vbc_trim`). Its rows were met: span 3.027 LSB and
+headroom margin 50.9 mV (division units) at -40 C, as in section 2.1, and
+largest step 0.290 LSB at 85 C. The comparators' own least margin
 was 131.2 mV. The trim bench was not run at tt or ff_hot.
 
 10.5 Failures met

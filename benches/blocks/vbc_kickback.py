@@ -27,7 +27,6 @@ PERIOD      = adc.PERIOD
 FIRST_EDGE  = 60e-9
 SETTLED_MV  = 2.0
 PRE_EDGE    = 0.1e-9
-RESET_END   = 0.2e-9
 LATCH_SIDES = ["latchp", "latchn"]
 WATCHED     = "xadc.xslice6.xcomp"
 
@@ -37,6 +36,7 @@ WATCHED     = "xadc.xslice6.xcomp"
 
 
 def header(corner):
+    """The sign-off tool's corner header: the kit's continuous models and rescap files."""
     process, vdd, temp, res, cap, rescap_res, rescap_cap = CORNERS[corner]
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
     lines = [
