@@ -1,6 +1,6 @@
-trim: trim DAC span and step of slices 0, 2 and 13, CLK low
+trim: trim DAC span and step of slices 0, 2 and 13, and saturation margins
 * ---------------------------------------------------------------------------
-* trim.sp: fold ramp and trim currents of three slices, every code
+* trim.sp: trim currents, fold ramp and saturation margins
 * ---------------------------------------------------------------------------
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -34,8 +34,9 @@ einn inn_source 0 vol='vcm - v(vdh) / 2'
 rinp inp_source inp 50
 rinn inn_source inn 50
 
-* Clock held low
-vclk clk_source 0 0
+* Clock held low until the evaluation run alters its delay
+vclock clock 0 PULSE(0 1 1 100p 100p 4.9n 10n)
+eclk clk_source 0 clock 0 {vdd}
 rclk clk_source clk 50
 xclock vdd 0 clk clk_buf gibfold_clock_driver
 
@@ -155,5 +156,31 @@ alter vhold dc = 0
 save vd vc0p#branch vc0n#branch vi0p#branch vi0n#branch vc2p#branch vc2n#branch vi2p#branch vi2n#branch vc13p#branch vc13n#branch vi13p#branch vi13n#branch
 tran 0.5n 3.65e-06 0 2n
 wrdata trim.txt v(vd) i(vc0p) i(vc0n) i(vi0p) i(vi0n) i(vc2p) i(vc2n) i(vi2p) i(vi2n) i(vc13p) i(vc13n) i(vi13p) i(vi13n)
+
+* Evaluation run: two evaluations at code 16, the first at -6.5 LSB from a
+* clock-low operating point and the second at +9.5 LSB, 20 ns later. The
+* input needs about 7 ns to settle after its 16 LSB step, so the clock skips
+* the evaluation between. Each fine comparator has one transition between
+* the two levels and decides both ways, and in each evaluation the slices
+* nearest their trips carry the largest loser current. trtol=1 holds each
+* step within the latch's regeneration, as a run at 10 ps steps confirmed.
+option trtol=1
+alter @vclock[pulse] = [ 0 1 1.95n 100p 100p 4.9n 20n ]
+alter @vdiff[pwl] = [ 0 -0.1015625 7.5n -0.1015625 8.5n 0.1484375 ]
+alter @vcode0[pwl] = [ 0 0 1 0 ]
+alter @vcode1[pwl] = [ 0 0 1 0 ]
+alter @vcode2[pwl] = [ 0 0 1 0 ]
+alter @vcode3[pwl] = [ 0 0 1 0 ]
+alter @vcode4[pwl] = [ 0 1 1 1 ]
+set evaluation = ( clk_buf )
+foreach c xcomp0 xcomp2 xcomp13 xslice1.xcomp xslice3.xcomp xslice4.xcomp xslice5.xcomp xslice6.xcomp xslice7.xcomp xslice8.xcomp xslice9.xcomp xslice10.xcomp xslice11.xcomp xslice12.xcomp xslice14.xcomp xslice15.xcomp xmsbhi xmsblo
+  set evaluation = ( $evaluation {$c}.latchp {$c}.latchn )
+  foreach d xmoutp xmocasp xmoutn xmocasn
+    set evaluation = ( $evaluation @m.{$c}.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.{$c}.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat] )
+  end
+end
+save $evaluation
+tran 10p 27.3n 0 0.5n
+wrdata evaluation.txt $evaluation
 .endc
 .end

@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from gibfold.crossings import zero_crossings  # noqa: E402
-from gibfold.headroom import core_names, margins, read_margins, rename_core, worst  # noqa: E402
+from gibfold.headroom import core_names, evaluation_margins, margins, read_columns, read_margins, rename_core, worst  # noqa: E402
 
 LSB = 15.625e-3
 CODES = 32
@@ -21,6 +21,11 @@ TARGETS = {0: 2.0, 2: 4.0, 13: -1.0}
 SETTLE, RAMP, HOLD = 50e-9, 150e-9, 100e-9
 CODES_START = SETTLE + 2 * RAMP + HOLD
 WINDOW = 5.0
+
+# Evaluation run: input levels in LSB, and every comparator of the deck
+LEVELS = (-6.5, 9.5)
+MEASURED = tuple(f"xcomp{k}" for k in SLICES)
+COMPARATORS = MEASURED + tuple(f"xslice{k}.xcomp" for k in range(16) if k not in SLICES) + ("xmsbhi", "xmsblo")
 
 
 def read(folder):
@@ -79,6 +84,12 @@ def headroom(folder):
     return worst(judged), figures
 
 
+def evaluation(folder):
+    """Least margin in mV of the losers' copy devices and cascodes, with its level and device."""
+    columns = read_columns((folder / "evaluation.txt").read_text())
+    return worst(evaluation_margins(columns, COMPARATORS, LEVELS, MEASURED))
+
+
 def tail_current(folder):
     text = (folder / "headroom.txt").read_text()
     match = re.search(r"^tail_current\s*=\s*(\S+)", text, re.M)
@@ -112,10 +123,13 @@ def main():
     print(f"step_max_lsb = {max(steps.values()):.4f}")
     print(f"fold_range_lsb = {fold_range:.4f}")
     (least, point, device), classes = headroom(folder)
+    clocked, level, loser = evaluation(folder)
     for name, (margin, at, where) in classes.items():
         print(f"margin_{name}_mv = {margin * 1e3:.1f}")
-    print(f"worst saturation margin: {device} at {point:+g} LSB")
-    print(f"headroom_margin_mv = {least * 1e3:.1f}")
+    print(f"margin_evaluation_mv = {clocked * 1e3:.1f}")
+    print(f"worst saturation margin, clock low: {device} at {point:+g} LSB")
+    print(f"worst saturation margin, evaluation: {loser} at {level:+g} LSB")
+    print(f"headroom_margin_mv = {min(least, clocked) * 1e3:.1f}")
     print(f"folder_tail_ua = {tail_current(folder) * 1e6:.3f}")
 
 

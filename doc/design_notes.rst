@@ -608,6 +608,195 @@ current: pairs 66 mV, division units 46 mV, and at tt and -40 C pairs
 78 mV, division units 125 mV. MN6 at 52.7 um shares the ss_cold margin
 between the two.
 
+Comparators during evaluation. With CLK high the latch's winner rises to
+VDD, so its cascode (MOCASP or MOCASN) goes into triode and its copy device
+(MOUTP or MOUTN) carries no current. That side leaves saturation by design
+and is left out of the row by name (EVALUATED in gibfold/headroom.py). The
+loser's copy device and cascode carry the loser's current for the whole
+evaluation, while the kickback of the eighteen latches lifts VBC by 0.12 to
+0.15 V and takes that rise off the copy device's drain-source voltage.
+
+The trim bench judges them in an evaluation run after its trim sweep. A
+second transient starts from a clock-low operating point with every trim
+code at 16 and gives two evaluations 20 ns apart, the first at -6.5 LSB and
+the second at +9.5 LSB. Each fine comparator has one transition between the
+two levels and decides both ways. The measured slices 0, 2 and 13 sit 5.5
+LSB or more from their trips, so they decide both ways with any offset that
+the trim span can cancel, and the bench fails if one of them loses on one
+side only. It also fails if any of the eighteen comparators ends an
+evaluation with less than 0.5 V between its latch nodes, or if a vector is
+missing. For each evaluation and comparator the loser's copy device and
+cascode are judged by the least of |vds| - |vdsat| while CLK_BUF is above
+half its swing. The whole evaluation is judged because the loser never
+leaves saturation by design and a comparator near its trip regenerates
+late. In the nine runs below, every losing copy device had its least
+margin after regeneration, 2.3 to 5.0 ns after the rising edge, and at
+85 C at the falling edge itself, where its margin was still falling.
+
+The input level sets the loser's current, so a comparator near its trip is
+the worst case. A clocked staircase at tt and 27 C, run outside the bench
+without the sign-off's .spiceinit (16 evaluations 10 ns apart from -6 to
++9 LSB in 1 LSB steps, code 16, points forced every 25 ps), gave slice 0's
+losing copy device 86.4 mV in the evaluation at its trip and 116.3 mV seven
+evaluations later, 7 LSB away, at 40.5 uA against 34.2 uA. The peak of VBC
+fell by 5 mV between the two. The two levels of the bench put slices 7
+and 8 0.5 LSB from their trips in both evaluations, and the row takes the
+least over all eighteen comparators. The measured slices alone read about
+20 mV higher.
+
+In a first version the second evaluation came 10 ns after the first. At tt
+and 27 C slices 6 and 7 then decided against their settled input, because
+the comparator inputs need about 7 ns to settle after the 16 LSB step (in a
+clock-low run slice 6's input difference was +1.9 mV at the second edge and
+-11.6 mV settled). The clock therefore skips one evaluation, and both
+evaluations follow a longer reset than at 100 MS/s. In the staircase the
+peak of VBC fell from 1.006 V in the first evaluation to 0.976 V in the
+sixteenth, so evaluations after a long reset give the lower margins.
+
+The evaluation run sets trtol=1 after the trim sweep, so the sweep keeps its
+own settings. The settings were compared on the evaluation run alone at tt and 27 C, in
+ngspice runs outside signoff on the netlist and .spiceinit that `signoff
+sim` wrote. The table gives the analysis time, the time points and the least
+margin of a losing copy device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Evaluations
+     - Analysis
+     - Points (rejected)
+     - Least margin
+   * - trtol=1
+     - 10 ns apart
+     - 73.7 s
+     - 319 (113)
+     - 67.5 mV
+   * - Points forced every 25 ps for 1.6 ns after each edge, trtol 7
+     - 10 ns apart
+     - 84.3 s
+     - 683 (13)
+     - 66.6 mV
+   * - Steps of 10 ps (reference)
+     - 10 ns apart
+     - 163.0 s
+     - 1,806 (41)
+     - 67.9 mV
+   * - trtol=1 (used)
+     - 20 ns apart
+     - 52.9 s
+     - 335 (108)
+     - 71.8 mV
+   * - Steps of 10 ps (reference)
+     - 20 ns apart
+     - 205.2 s
+     - 2,806 (39)
+     - 72.2 mV
+
+With trtol=1 the largest step in the first 1.5 ns of an evaluation was
+131 ps. Against the reference at 20 ns all 36 decisions agreed, every
+losing copy device read 0.39 to 0.43 mV lower, and the cascodes, whose least
+margin falls at the peak of the loser's latch node during regeneration,
+read up to 14.5 mV higher at 0.61 to 0.81 V.
+
+The results of `signoff sim signoff/gibfold.toml trim --corner tt` (and
+ss_cold, ff_hot) on the working tree are listed below. The clock-low margin
+is the least of the folder pairs, division units, comparator mirrors and
+cascodes, preamp pairs and tails, and the evaluation margin is the least
+losing copy device, slice 7 in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Span
+     - Largest step
+     - Clock low
+     - Comparators clock low
+     - Evaluation
+     - Row
+   * - tt
+     - -40 C
+     - 3.0725 LSB
+     - 0.2653 LSB
+     - 76.5 mV
+     - 165.4 mV
+     - 75.8 mV
+     - 75.8 mV
+   * - tt
+     - 27 C
+     - 3.2258 LSB
+     - 0.2780 LSB
+     - 99.3 mV
+     - 150.9 mV
+     - 71.8 mV
+     - 71.8 mV
+   * - tt
+     - 85 C
+     - 3.3261 LSB
+     - 0.2940 LSB
+     - 118.1 mV
+     - 136.8 mV
+     - 65.7 mV
+     - 65.7 mV
+   * - ss_cold
+     - -40 C
+     - 3.0269 LSB
+     - 0.2686 LSB
+     - 50.9 mV
+     - 158.9 mV
+     - 82.6 mV
+     - 50.9 mV
+   * - ss_cold
+     - 27 C
+     - 3.1741 LSB
+     - 0.2767 LSB
+     - 89.0 mV
+     - 145.1 mV
+     - 77.9 mV
+     - 77.9 mV
+   * - ss_cold
+     - 85 C
+     - 3.2701 LSB
+     - 0.2901 LSB
+     - 108.7 mV
+     - 131.4 mV
+     - 71.3 mV
+     - 71.3 mV
+   * - ff_hot
+     - -40 C
+     - 3.1312 LSB
+     - 0.2676 LSB
+     - 90.1 mV
+     - 172.3 mV
+     - 68.3 mV
+     - 68.3 mV
+   * - ff_hot
+     - 27 C
+     - 3.2955 LSB
+     - 0.2833 LSB
+     - 112.4 mV
+     - 156.8 mV
+     - 65.1 mV
+     - 65.1 mV
+   * - ff_hot
+     - 85 C
+     - 3.4067 LSB
+     - 0.2979 LSB
+     - 130.7 mV
+     - 141.6 mV
+     - 59.1 mV
+     - 59.1 mV
+
+The evaluation margin is the row's least figure in eight of the nine runs,
+and 59.1 mV at ff_hot and 85 C is the least over all. At tt and ss_cold
+the span, the step and every clock-low margin equal those of runs of the
+bench before this change to four digits. At ff_hot no run was made before
+the change. The three runs at tt took 17 min 20 s of CPU against 12 min 25 s
+before (user and system time of the command with -j 2), about 98 s more a
+run, and those at ss_cold and ff_hot 16 min 13 s and 16 min 52 s.
+
 3. Run lengths
 ==============
 

@@ -1,9 +1,11 @@
 # ---------------------------------------------------------------------------
-# gibfold/headroom.py: saturation margins from ngspice show output
+# gibfold/headroom.py: saturation margins from ngspice output
 # ---------------------------------------------------------------------------
 
 import math
 import re
+
+import numpy as np
 
 # The balancing pairs of folders 1 and 2 are held switched, in triode by design
 HELD = frozenset({"core.xma1_4", "core.xmb1_4", "core.xma2_4", "core.xmb2_4"})
@@ -109,6 +111,99 @@ def worst(judged):
     """The least margin, with its point and device."""
     (point, device), margin = min(judged.items(), key=lambda item: (item[1], item[0][0], item[0][1]))
     return margin, point, device
+
+
+# ---------------------------------------------------------------------------
+# Comparators during evaluation
+# ---------------------------------------------------------------------------
+
+# The winner's side leaves saturation by design: its latch node rises to
+# VDD, so its cascode goes into triode and its copy device carries no
+# current. Only the loser's copy device and cascode are judged.
+EVALUATED = ("xmout", "xmocas")
+
+# Latch split in volts at the end of an evaluation that counts as a decision
+RESOLVED = 0.5
+
+
+def read_columns(text):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, as {name: array}."""
+    lines = text.splitlines()
+    if not lines:
+        raise ValueError("the evaluation file is empty")
+    names = lines[0].split()
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if not rows:
+        raise ValueError("the evaluation file holds no time point")
+    for number, row in enumerate(rows, 2):
+        if len(row) != len(names):
+            raise ValueError(f"line {number}: {len(row)} values for {len(names)} vectors")
+    data = np.array(rows, dtype=float)
+    if not np.all(np.isfinite(data)):
+        raise ValueError("the evaluation file holds a value that is not finite")
+    if len(set(names)) != len(names):
+        raise ValueError("a vector appears twice in the evaluation file")
+    return {name: data[:, n] for n, name in enumerate(names)}
+
+
+def column(columns, name):
+    if name not in columns:
+        raise ValueError(f"the evaluation file lacks {name}")
+    return columns[name]
+
+
+def evaluations(time, clock):
+    """Start and end time of each evaluation, where the clock is above half its swing."""
+    swing = clock.max() - clock.min()
+    if swing < 1.0:
+        raise ValueError(f"the clock swings {swing:.3f} V and never evaluated")
+    high = clock > clock.min() + swing / 2
+    edges = np.flatnonzero(np.diff(high.astype(int)))
+    windows, start = [], None
+    for edge in edges:
+        if high[edge + 1]:
+            start = edge + 1
+        elif start is not None:
+            windows.append((time[start], time[edge]))
+            start = None
+    return windows
+
+
+def device_margin(columns, comparator, device):
+    name = f"@m.{comparator}.{device}.msky130_fd_pr__pfet_01v8_lvt"
+    return np.abs(column(columns, f"{name}[vds]")) - np.abs(column(columns, f"{name}[vdsat]"))
+
+
+def evaluation_margins(columns, comparators, levels, both_ways):
+    """Least margin of each loser device over each evaluation, as {(level, device): margin}.
+
+    levels holds the input level in LSB of each evaluation, in order. Every
+    comparator must resolve each evaluation, and those in both_ways must
+    lose once on each side.
+    """
+    time = column(columns, "time")
+    windows = evaluations(time, column(columns, "clk_buf"))
+    if len(windows) != len(levels):
+        raise ValueError(f"{len(windows)} evaluations ended in the run, expected {len(levels)}")
+    judged, lost = {}, {comparator: set() for comparator in comparators}
+    for level, (start, end) in zip(levels, windows):
+        inside = (time >= start) & (time <= end)
+        last = np.flatnonzero(inside)[-1]
+        for comparator in comparators:
+            positive = column(columns, f"{comparator}.latchp")
+            negative = column(columns, f"{comparator}.latchn")
+            split = positive[last] - negative[last]
+            if abs(split) < RESOLVED:
+                raise ValueError(f"{comparator} did not resolve at {level:+g} LSB ({split:.3f} V at the end)")
+            side = "n" if split > 0 else "p"
+            lost[comparator].add(side)
+            for device in EVALUATED:
+                margin = device_margin(columns, comparator, device + side)[inside]
+                judged[(level, f"comparator.{comparator}.{device}{side}")] = float(margin.min())
+    for comparator in both_ways:
+        if lost[comparator] != {"p", "n"}:
+            raise ValueError(f"{comparator} lost only on side {''.join(sorted(lost[comparator]))}")
+    return judged
 
 
 # ---------------------------------------------------------------------------

@@ -7,13 +7,20 @@ from pathlib import Path
 import pytest
 
 from gibfold import headroom
-from gibfold.headroom import margins, pair_transition, read_margins, worst
+from gibfold.headroom import evaluation_margins, margins, pair_transition, read_columns, read_margins, worst
 
 CASES = Path(__file__).parent / "cases"
 
 
 def small():
     return read_margins((CASES / "margins_small.txt").read_text())
+
+
+def clocked():
+    return read_columns((CASES / "evaluation_small.txt").read_text())
+
+
+COMPARATORS = ("xcomp0", "xslice1.xcomp")
 
 
 def test_known_margins():
@@ -116,3 +123,59 @@ def test_rename_core_drops_dummies_and_needs_every_device():
     del points[-31.0]["core.x4"]
     with pytest.raises(ValueError, match="lacks core devices"):
         headroom.rename_core(points, names)
+
+
+def test_evaluation_margins_of_the_losers():
+    judged = evaluation_margins(clocked(), COMPARATORS, (-6.5, 9.5), ("xcomp0",))
+    assert judged[(-6.5, "comparator.xcomp0.xmoutn")] == pytest.approx(0.07)
+    assert judged[(9.5, "comparator.xcomp0.xmoutp")] == pytest.approx(0.09)
+    assert judged[(9.5, "comparator.xslice1.xcomp.xmoutp")] == pytest.approx(0.05)
+    assert judged[(-6.5, "comparator.xcomp0.xmocasn")] == pytest.approx(1.0)
+    assert worst(judged) == (pytest.approx(0.05), 9.5, "comparator.xslice1.xcomp.xmoutp")
+
+
+def test_winners_and_clock_low_points_are_left_out():
+    judged = evaluation_margins(clocked(), COMPARATORS, (-6.5, 9.5), ())
+    # xcomp0's P side wins the first evaluation, with 0.02 V across its copy device
+    assert (-6.5, "comparator.xcomp0.xmoutp") not in judged
+    assert (-6.5, "comparator.xcomp0.xmocasp") not in judged
+    # every device dips to 10 mV at 7 ns, with the clock low
+    assert min(judged.values()) == pytest.approx(0.05)
+    assert len(judged) == 2 * 2 * 2
+
+
+def test_a_side_that_never_lost_fails():
+    with pytest.raises(ValueError, match="xslice1.xcomp lost only on side p"):
+        evaluation_margins(clocked(), COMPARATORS, (-6.5, 9.5), COMPARATORS)
+
+
+def test_an_unresolved_latch_fails():
+    columns = clocked()
+    columns["xcomp0.latchp"][12] = 0.9
+    columns["xcomp0.latchn"][12] = 0.8
+    with pytest.raises(ValueError, match=r"xcomp0 did not resolve at \+9.5 LSB"):
+        evaluation_margins(columns, COMPARATORS, (-6.5, 9.5), ())
+
+
+def test_missing_evaluations_and_vectors_fail():
+    with pytest.raises(ValueError, match="2 evaluations ended in the run, expected 3"):
+        evaluation_margins(clocked(), COMPARATORS, (-6.5, 9.5, 1.5), ())
+    with pytest.raises(ValueError, match="lacks xslice2.xcomp.latchp"):
+        evaluation_margins(clocked(), ("xslice2.xcomp",), (-6.5, 9.5), ())
+    columns = clocked()
+    columns["clk_buf"][:] = 0.0
+    with pytest.raises(ValueError, match="never evaluated"):
+        evaluation_margins(columns, COMPARATORS, (-6.5, 9.5), ())
+
+
+def test_an_evaluation_cut_short_fails():
+    columns = {name: values[:11] for name, values in clocked().items()}
+    with pytest.raises(ValueError, match="1 evaluations ended"):
+        evaluation_margins(columns, COMPARATORS, (-6.5, 9.5), ())
+
+
+def test_a_short_row_fails():
+    text = (CASES / "evaluation_small.txt").read_text().splitlines()
+    text[3] = " ".join(text[3].split()[:-1])
+    with pytest.raises(ValueError, match="line 4: 21 values for 22 vectors"):
+        read_columns("\n".join(text))
