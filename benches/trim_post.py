@@ -28,12 +28,24 @@ MEASURED = tuple(f"xcomp{k}" for k in SLICES)
 COMPARATORS = MEASURED + tuple(f"xslice{k}.xcomp" for k in range(16) if k not in SLICES) + ("xmsbhi", "xmsblo")
 
 
-def read(folder):
-    """Time, input in LSB, and per slice the core's and the trim DAC's differential sink currents."""
-    path = folder / "trim.txt"
+def load(path):
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[1] != 2 + 4 * len(SLICES) or data.shape[0] < 100:
         raise ValueError(f"{path}: expected time, vd and {4 * len(SLICES)} ammeter columns, got shape {data.shape}")
+    return data
+
+
+def read(folder):
+    """Time, input in LSB, and per slice the core's and the trim DAC's differential sink currents.
+
+    The ramp and the codes come from two runs on one time axis, the ramp's
+    up to its end and the codes' after it.
+    """
+    ramp_end = SETTLE + 2 * RAMP
+    ramp, codes = load(folder / "ramp.txt"), load(folder / "codes.txt")
+    if ramp[-1, 0] < ramp_end * (1 - 1e-9):
+        raise ValueError(f"the ramp run ended at {ramp[-1, 0] * 1e9:.1f} ns, before the ramp")
+    data = np.concatenate([ramp[ramp[:, 0] <= ramp_end], codes[codes[:, 0] > ramp_end]])
     time, level = data[:, 0], data[:, 1] / LSB
     core, trim = {}, {}
     for n, k in enumerate(SLICES):

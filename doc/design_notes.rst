@@ -797,6 +797,21 @@ the change. The three runs at tt took 17 min 20 s of CPU against 12 min 25 s
 before (user and system time of the command with -j 2), about 98 s more a
 run, and those at ss_cold and ff_hot 16 min 13 s and 16 min 52 s.
 
+To win that time back the trim sweep became two runs. The ramp runs to
+350 ns at steps of 2 ns as before, and the codes run at steps of 5 ns from a
+second clock-low operating point at the ramp's last level. A whole sweep at
+5 ns (standalone run as above, tt and 27 C) moved slice 0's largest step
+from 0.2634 to 0.2567 LSB, while the codes of that run spliced onto the 2 ns
+ramp gave the 2 ns figures to four digits, so only the ramp needs the short
+steps. Taking every second point of the 2 ns ramp moved the largest step by
+up to 0.0027 LSB, which is the order of the interpolation error that the
+ramp's steps leave in the step figure. With the split sweep the three runs
+at tt took 12 min 48 s of CPU, and they gave the same steps and evaluation
+margins as the runs in the table, and spans lower by at most 0.0002 LSB
+(3.3259 LSB at 85 C). A standalone run at ss_cold and -40 C agreed in the
+same way (span 3.0268 LSB). The split sweep has not been run at ss_cold and
+ff_hot through `signoff sim`.
+
 3. Run lengths
 ==============
 

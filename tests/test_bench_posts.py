@@ -69,7 +69,8 @@ def write_trim(folder, unit):
         dac = (2 * code - 31) * unit
         core_p, core_n = -core / 2, core / 2
         columns += [core_p, core_n, core_p - dac / 2, core_n + dac / 2]
-    np.savetxt(folder / "trim.txt", np.stack(columns, axis=1), header="time vd currents", comments="")
+    for name in ("ramp.txt", "codes.txt"):
+        np.savetxt(folder / name, np.stack(columns, axis=1), header="time vd currents", comments="")
 
 
 def test_trim_span_and_step_of_a_linear_fold(tmp_path):
