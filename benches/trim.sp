@@ -155,7 +155,8 @@ alter vhold dc = 0
 * Ramp, then the codes in a second run from the ramp's last level. The
 * ramp keeps steps of 2 ns because the post script interpolates the fold
 * between time points (5 ns moved the largest step by 0.007 LSB). Each code
-* is read 90 ns after it is set, and 5 ns steps there gave the same figures.
+* is read 90 ns after it is set, where 5 ns steps moved no figure by more
+* than 0.0002 LSB.
 save vd vc0p#branch vc0n#branch vi0p#branch vi0n#branch vc2p#branch vc2n#branch vi2p#branch vi2n#branch vc13p#branch vc13n#branch vi13p#branch vi13n#branch
 tran 0.5n 3.5e-07 0 2n
 wrdata ramp.txt v(vd) i(vc0p) i(vc0n) i(vi0p) i(vi0n) i(vc2p) i(vc2n) i(vi2p) i(vi2n) i(vc13p) i(vc13n) i(vi13p) i(vi13n)
