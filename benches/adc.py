@@ -39,6 +39,10 @@ SAMPLES         = 64
 AMPLITUDE       = 0.5 * 10 ** (-1 / 20)
 FREQUENCY       = SINE_CYCLES / SAMPLES / PERIOD
 START_CODE      = 16
+# The latches' kickback settles VBC within 2 mV of its clocked level after
+# 5 to 7 clocked cycles, so both processes take their first decision at the
+# 8th edge or later.
+VBC_SETTLE_CYCLES = 7
 TRIM_STEP_LSB   = 0.2
 TRIM_POLARITY   = -1
 
@@ -66,7 +70,6 @@ READ_DELAY      = 2e-9
 # discarded: 8 ns after a 6 LSB move the front end still lagged by about
 # 0.03 LSB.
 HOLD_MOVE_LSB   = 2.0
-WARMUP_CYCLES   = 0
 SEARCH_CYCLES   = 160
 GRID            = np.arange(-RAMP_LIMIT + 0.5, RAMP_LIMIT - 0.5 + 1e-9, 0.01)
 SEARCHED        = {comparator_of(j): j for j in range(24, 40)}
@@ -105,7 +108,7 @@ def ramp_plan():
 KNOTS, WINDOWS  = ramp_plan()
 RAMP_END        = whole_ns(KNOTS[-1][0], later_ns=1)
 CLOCK_START     = whole_ns(RAMP_END + SEARCH_LEAD)
-FIRST_EDGE      = CLOCK_START + WARMUP_CYCLES * PERIOD
+FIRST_EDGE      = CLOCK_START + VBC_SETTLE_CYCLES * PERIOD
 SEARCH_END      = FIRST_EDGE + (SEARCH_CYCLES + 1) * PERIOD
 
 
@@ -114,16 +117,16 @@ def read_time(cycle):
     that the deck prints and ngspice stops at."""
     return np.round((FIRST_EDGE + cycle * PERIOD + READ_DELAY) * 1e12) / 1e12
 
+
 # ---------------------------------------------------------------------------
 # Sine process
 # ---------------------------------------------------------------------------
 
 SINE_FIRST_EDGE = 5e-9
-RESET_CYCLES    = 3
 ENCODER_DELAY   = 2
 # The sine starts 1.3 ns off the clock grid so that no sample lands on mid-scale.
 # Its own phase stays zero, because ngspice holds VA sin(phase) before the delay.
-SINE_START      = SINE_FIRST_EDGE + RESET_CYCLES * PERIOD + 1.3e-9
+SINE_START      = SINE_FIRST_EDGE + (VBC_SETTLE_CYCLES - 2) * PERIOD + 1.3e-9
 FIRST_SAMPLE    = int(np.ceil((SINE_START - SINE_FIRST_EDGE) / PERIOD)) + 1
 RESET_RELEASE   = SINE_FIRST_EDGE + 1.5 * PERIOD
 SINE_END        = SINE_FIRST_EDGE + (FIRST_SAMPLE + SAMPLES + ENCODER_DELAY) * PERIOD
@@ -424,8 +427,10 @@ def take_step(folder, vdd):
             probe = search.next_probe(state)
         state["cycle"] += 1
     else:
-        state = plan_search(folder) | {"cycle": 0, "held": False, "reads": [], "level": KNOTS[-1][1]}
+        # The first level is set before the clock starts, so the warm-up cycles settle it
+        state = plan_search(folder) | {"cycle": 0, "held": False, "reads": []}
         probe = search.next_probe(state)
+        state["level"] = probe[1]
 
     if probe is not None:
         state["held"] = abs(probe[1] - state["level"]) > HOLD_MOVE_LSB

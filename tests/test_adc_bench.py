@@ -94,7 +94,7 @@ def test_ramp_search_and_trim_recover_known_offsets(tmp_path):
     # Every move of more than HOLD_MOVE_LSB is followed by a discarded cycle
     state = json.loads((tmp_path / "search.json").read_text())
     levels = [level for _, level, _ in state["log"]]
-    jumps = sum(abs(b - a) > adc.HOLD_MOVE_LSB for a, b in zip([0.0] + levels, levels))
+    jumps = sum(abs(b - a) > adc.HOLD_MOVE_LSB for a, b in zip(levels, levels[1:]))
     assert len(state["reads"]) == len(levels) and cycles == len(levels) + jumps
     curves = adc.ramp_curves(tmp_path)
     codes, untrimmed, residual, trips, missing = adc.trim_codes(curves, found)
