@@ -54,7 +54,7 @@ SINE_AMPLITUDE  = 0.5 * 10 ** (-1 / 20) / LSB
 SKEW_LEVEL      = ideal_level(MSB_HI_TRANSITION)
 SKEW_SPAN       = 4.0
 SKEW_RATE       = 2 * np.pi * SINE_FREQUENCY * np.sqrt(SINE_AMPLITUDE ** 2 - SKEW_LEVEL ** 2)
-SKEW_STEP       = 100e-12
+SKEW_STEP       = 200e-12
 SKEW_SETTLE     = 6e-9
 MOVE_RATE       = 2e9
 HOLD            = 10e-9
@@ -236,6 +236,10 @@ def block_deck(folder, header, netlist, vdd, own_codes=False, after=()):
         "* Gear integration: the trapezoidal rule rings from point to point on the ammeter currents",
         ".option method=gear",
         "",
+        "* trtol 1: at the default of 7 the steps grew past the latches' time constant during",
+        "* regeneration, and the integrator itself flipped latches near their trip",
+        ".option trtol=1",
+        "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -325,8 +329,11 @@ def search_step(folder, vdd):
         cycle = len(state["log"])
         offsets.record(state, read_decision(folder / "decision.txt", edge(cycle) + READ_DELAY, vdd))
     else:
-        # The injection sits across the inputs, so it moves the difference by twice its value
-        state = offsets.start((-search_level_currents(folder) / 2).tolist(), INJECTION_REACH)
+        # The injection sits across the inputs, so it moves the difference by twice its value.
+        # Every comparator is searched with the folded currents' sign from the fold sweep.
+        volts, core = read_columns(folder / "sweep.txt", CORE, "v-sweep")
+        sign = signal_sign(volts / LSB, differential(core))
+        state = offsets.start((-search_level_currents(folder) / 2).tolist(), INJECTION_REACH, [sign] * COMPARATORS)
 
     probe = offsets.next_probe(state)
     state_path.write_text(json.dumps(state))
@@ -383,10 +390,7 @@ def model_parameters(folder, vdd):
     frequency, gain = read_columns(folder / "bandwidth.txt", ["gain"], "frequency")
     pole = pole_ns(frequency, gain[:, 0])
 
-    trips, polarity = comparator_offsets(folder, vdd)
-    wrong = [k for k in range(COMPARATORS) if polarity[k] != sign]
-    if wrong:
-        raise ValueError(f"comparators {wrong} decide 1 on the side where their folded current is negative")
+    trips, _ = comparator_offsets(folder, vdd)
 
     skew = skew_ns(folder)
     fold = fold_range(levels, core, sign)

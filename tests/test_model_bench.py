@@ -13,7 +13,7 @@ import pytest
 from gibfold import offsets
 from gibfold.decode import decode
 from gibfold.sndr import sndr_db
-from gibfold.transitions import ideal_comparators
+from gibfold.transitions import fine_pattern, ideal_codes, ideal_comparators
 from gibfold.trim import crossings_of
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -34,6 +34,14 @@ def test_deck_holds_every_slice_and_wire_load(tmp_path):
     assert deck.count("gibfold_trimdac") == 18
 
 
+def test_clocked_run_holds_trtol_one():
+    # The deck has no XSPICE device, so ngspice would keep its default trtol of 7
+    deck = model.block_deck(Path("blocks"), Path("header.spice"), Path("cells.spice"), VDD, own_codes=True)
+    netlist = deck.split(".control")[0].splitlines()
+    assert ".option trtol=1" in netlist
+    assert not [line for line in netlist if line.lower().startswith("a")]
+
+
 def test_skew_passes_lie_before_the_search():
     up, down = model.WINDOWS["skew_up"], model.WINDOWS["skew_down"]
     assert up[1] <= down[0] + 1e-15 and down[1] < model.RAMP_END < model.FIRST_EDGE
@@ -52,10 +60,21 @@ def write_code_sweep(folder, base):
     np.savetxt(folder / "codes.txt", np.array(rows), header=" v-sweep " + " ".join(names), comments="")
 
 
+def write_fold_sweep(folder):
+    """A fold sweep whose currents are positive where the ideal bit is 1."""
+    levels = np.arange(-35.0, 35.0 + 1e-9, 0.05)
+    bits = fine_pattern(ideal_codes(levels))
+    core = np.zeros((levels.size, 2 * 16))
+    core[:, 0::2] = np.where(bits == 1, 1e-6, -1e-6)
+    np.savetxt(folder / "sweep.txt", np.column_stack([levels * model.LSB, core]),
+               header=" v-sweep " + " ".join(model.CORE), comments="")
+
+
 def test_search_steps_find_known_trips(tmp_path):
     base = np.linspace(-30e-6, 30e-6, 16)
     trips = np.linspace(-4e-6, 5e-6, 16)
     write_code_sweep(tmp_path, base)
+    write_fold_sweep(tmp_path)
 
     model.search_step(tmp_path, VDD)
     for cycle in range(offsets.cycles()):
