@@ -232,6 +232,28 @@ number, and its post script names each one from its nets in the run's
 cells.spice (gibfold/headroom.py, core_names), so the headroom row still
 covers every pair, tail finger and division unit of the drawn core.
 
+1.20 An option set while a transient is stopped is not applied
+---------------------------------------------------------------
+
+The model deck was first to take trtol 1 for its clocked part alone, from
+an `option trtol=1` line between the stop at the end of the clock-low ramp
+and the first resume. That run of tt sample 1 matched the deck without the
+line point for point (2,067 time points, the same 208 decisions), so
+ngspice keeps the options that a transient started with. The deck now sets
+trtol for the whole run (section 3.6).
+
+1.21 The reference search outlasts the bench's time limit
+---------------------------------------------------------
+
+The reference run of section 3.6, with time points every 10 ps through
+each evaluation, was first made with `signoff sim`. The sign-off stopped
+its process at the model bench's limit of 20 minutes, in the ninth cycle of
+the search, and went on to the next sample. The reference runs were
+therefore made by hand in a scratch copy, on the header and netlist that
+`signoff sim` had written for each sample: `SIGNOFF_HEADER=H
+SIGNOFF_NETLIST=N SIGNOFF_DIR=D python3 benches/model.py`, with H and N
+the header.spice and cells.spice of that sample's run folder.
+
 2. Limits and their attempts
 ============================
 
@@ -998,7 +1020,209 @@ the record seemed to end early. The adc and model benches now divide by
 1e9, which gives the printed value, and their present stop times are
 unchanged.
 
-3.6 The first converter
+3.6 Regeneration in the clocked block runs
+------------------------------------------
+
+The comparators regenerate with a time constant of 48 to 68 ps. A growing
+mode is multiplied by (1 + h/2tau)/(1 - h/2tau) a step under the
+trapezoidal rule and by 1/(1 - h/tau) under backward Euler, so once the
+step h exceeds about 2 tau (trapezoidal) or tau (Euler, and Gear by the
+same analysis) the integrator itself can flip a latch that sits close to
+its trip. ngspice lowers trtol from 7 to 1 for the whole circuit when a
+deck holds XSPICE devices, and its log then says "Reducing trtol to 1 for
+xspice 'A' devices". The model and agreement decks hold none, their logs
+have no such line, and both ran at trtol 7 with Gear integration and a
+2 ns largest step. In the model bench's search at tt sample 1 the largest
+step in the first 1.5 ns after each rising edge was 94 to 164 ps.
+
+Both cures were timed on the model bench at tt sample 1, each run by hand
+on the header and netlist that `signoff sim signoff/gibfold.toml model
+--corner tt` wrote for that sample, one run a core beside other work. The
+table below gives the block runs' ngspice process.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Largest step, first 1.5 ns
+     - Time points
+     - Iterations
+     - Analysis
+     - Block runs, CPU
+   * - trtol 7 (before)
+     - 94 to 164 ps
+     - 2,067
+     - 12,567
+     - 172 s
+     - 4.41 min
+   * - trtol 1
+     - 58 to 79 ps
+     - 3,076
+     - 15,737
+     - 243 s
+     - 5.75 min
+   * - Points every 25 ps through 1.5 ns
+     - 13 ps
+     - 5,294
+     - 20,135
+     - 318 s
+     - 6.79 min
+
+Forced points cost more, because ngspice cuts the step to a tenth of the
+spacing after every breakpoint: they took about 280 time points in the
+first 1.6 ns of each cycle, against 80 with trtol 1. Both gave the same
+trim codes. The deck now sets `.option trtol=1`, and the agreement bench
+takes it with the same deck.
+
+Two cuts offset the added time points, each checked against the reference
+below:
+
+- The offset search takes 10 cycles instead of 13. The warm-up probe and
+  the two probes at the ends of the reach are gone. The first probe is the
+  centre, and every comparator is searched with the sign of its folded
+  current from the fold sweep, which the bench had required the searched
+  polarity to match. A comparator whose trip lies beyond the reach, or
+  which decides with the other polarity, leaves one end of its bracket
+  where it started, and the search fails as before. The last bracket is
+  still 62.5 nA of input current wide. In the reference runs of both
+  samples the warm-up probe decided as the first bisection at the same
+  centre for all 16 comparators, while under the old settings comparator
+  13 of sample 2 did not.
+- The skew passes force a time point every 200 ps instead of 100 ps, which
+  takes the clock-low ramp from 983 to 543 time points. The skew moved by
+  0.0002 ns at most.
+
+With trtol 1 and both cuts the block runs take about as many iterations as
+before (12,490 against 12,567 at sample 1, 12,397 against 12,200 at
+sample 2).
+
+A longer largest step in the clock-low parts was not taken, because the
+holds and moves there take about 70 of the 2,067 points. The fold sweep
+(41 s of analysis for 1,401 points) stays at 0.05 LSB, because it gives
+the crossings as the zc bench finds them. Expanding the netlist takes
+about 110 s of every process (369,974 lines with the kit's mismatch
+models), which the bench does not control.
+
+The reference run repeats the bench at tt with `.option reltol=1e-4` and a
+PWL source whose knots force a time point every 10 ps from 0.1 ns before
+each rising edge to 5 ns after it, on the old search and the old skew
+knots, in a scratch copy run by hand (section 1.21). The table below
+compares the figures of the bench before the change, of the bench as it
+stands (trtol 1 and the cuts above) and of the reference, for samples 1
+and 2. Trip deviations are those of the searched trip currents from the
+reference's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, sample 1 / sample 2
+     - Before (trtol 7)
+     - trtol 1 and cuts
+     - Reference
+   * - Trim codes, comparators 0 to 15
+     - 9 16 14 19 14 18 14 10 18 17 13 14 15 14 20 16 /
+       16 18 24 13 17 5 17 18 19 13 16 18 18 16 12 15
+     - 9 16 14 19 14 18 14 10 18 17 13 14 16 14 20 16 /
+       16 17 24 12 17 5 17 18 18 13 16 18 17 16 12 15
+     - 9 16 14 19 14 18 14 10 18 17 13 14 16 14 20 16 /
+       16 17 24 12 17 5 17 18 18 13 16 18 17 16 12 15
+   * - Largest trip deviation from the reference (nA)
+     - 313 / 1120
+     - 67 / 85
+     - 0 / 0
+   * - Trim codes unlike the reference's
+     - 1 / 4
+     - 0 / 0
+     - 0 / 0
+   * - offset_max_ua (uA)
+     - 9.5698 / 14.6066
+     - 9.5012 / 14.2712
+     - 9.5025 / 14.3559
+   * - residual_untrimmed_max_lsb (LSB)
+     - 1.4209 / 2.3653
+     - 1.4110 / 2.3123
+     - 1.4112 / 2.3256
+   * - model_trim_residual (LSB)
+     - 0.2829 / 0.2909
+     - 0.2741 / 0.2656
+     - 0.2735 / 0.2661
+   * - model_dnl (LSB)
+     - 0.2861 / 0.2155
+     - 0.3211 / 0.2594
+     - 0.3211 / 0.2604
+   * - model_missing_codes
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - model_monotonic (falling steps)
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - 48.8 MHz SNDR, sndr_48m_db (dB)
+     - 26.970 / 26.917
+     - 26.881 / 26.984
+     - 26.886 / 26.984
+   * - skew_ns (ns)
+     - 0.2872 / 0.2973
+     - 0.2873 / 0.2975
+     - 0.2872 / 0.2973
+   * - Search cycles
+     - 13 / 13
+     - 10 / 10
+     - 13 / 13
+   * - Block runs: time points
+     - 2,067 / 2,013
+     - 2,142 / 2,117
+     - 30,149 / 30,141
+   * - Block runs: iterations
+     - 12,567 / 12,200
+     - 12,490 / 12,397
+     - 87,610 / 86,342
+   * - Block runs: CPU minutes
+     - 4.41 / 4.29
+     - 5.26 / 5.01
+     - 24.91 / 23.36
+
+Under the old settings the trips differed from the reference by up to
+1.12 uA (sample 2), 18 times the last bracket, five of the 32 trim codes
+were off by one, and model_trim_residual was 0.009 and 0.025 LSB off. With
+trtol 1 and the cuts the codes are the reference's, the trips lie within
+85 nA (less than 0.015 LSB), and the printed model figures lie within
+0.014 LSB, 0.005 dB and 0.0002 ns of the reference's. The remaining difference is that of two
+bisections on different probe grids, each good to its last bracket plus
+the settling of the measured current.
+
+The before column comes from `signoff sim signoff/gibfold.toml model
+--corner tt -j 2` on commit fd57d1f, the other two from runs by hand.
+The CPU time of one deck moves with the machine's load: the old deck of
+sample 2 took 165 s of analysis in the run above and 205 s in a later run
+by hand, with the same 12,200 iterations. Runs by hand close in time gave
+the totals below, as the bench prints them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model run at tt, CPU minutes
+     - Sample 1
+     - Sample 2
+   * - Before (trtol 7, 13 cycles)
+     - 5.36
+     - 6.12
+   * - trtol 1 and cuts
+     - 6.16
+     - 6.32
+
+The iterations are the same to 2 % and the time points 4 to 5 % more, but
+the CPU time measured 0.2 and 0.8 minutes more a run, so it is not shown
+that the model bench's CPU time has not grown. The agreement bench
+(`signoff sim signoff/gibfold.toml agreement --corner tt`) gave a largest
+gap of 0.0042 LSB at transition 40 before and 0.0033 LSB at transition 40
+after, with 14,709 and 14,027 iterations and 5.33 and 5.55 CPU-minutes.
+Its trim codes moved from 15 (14 and 16 for comparators 14 and 15) to 16
+(15 for comparators 14 and 15), because at trtol 7 the integrator had
+moved the nominal trips across a code boundary.
+
+3.7 The first converter
 -----------------------
 
 One clock cycle of the whole converter (gibfold_analog with the encoder in
@@ -1333,8 +1557,8 @@ one netlist, in this order:
 4. the clock-low skew passes at transition 40, as in the adc bench;
 5. a clocked search of all sixteen comparators' trip currents at once: a
    current source across each comparator's inputs, 0 V ammeters at the
-   inputs, and 13 cycles (one to warm up, two to set the reach and ten
-   bisections).
+   inputs, and ten bisections over +-32 uA, one a cycle, at trtol 1
+   (section 3.6).
 
 Failures met while it was built, with their causes and fixes:
 
@@ -1349,6 +1573,8 @@ Failures met while it was built, with their causes and fixes:
   start 64 samples early.
 - At ss_cold the comparator offsets reached 15 uA against a search reach
   of +-20 uA. The reach is now +-32 uA, with one more bisection.
+- At trtol 7 the integrator flipped latches near their trip, which moved
+  searched trips by up to 1.12 uA and trim codes by one (section 3.6).
 - The planted model fault was first to be the DAC's top bit drawn at half
   its units, on the assumption that codes sit near 16 and trim it out. The
   codes in fact spread from 7 to 25. Bit 3 drawn at half its units was
@@ -1362,7 +1588,9 @@ applied after the fold, while part of it (the preamplifier's) lies ahead
 of the fold in the circuit, so this figure is a pessimistic bound. The
 offset search does not repeat to better than 2.2 uA (about 0.28 LSB)
 between two runs of the same samples, which moved trim codes by up to 2
-and the residual by 0.04 LSB. The DC and AC runs agreed exactly.
+and the residual by 0.04 LSB. The DC and AC runs agreed exactly. Those
+runs were at trtol 7. At trtol 1 the searched trips lie within 85 nA of a
+reference run and the trim codes are the reference's (section 3.6).
 
 8. The encoder's flow
 =====================
