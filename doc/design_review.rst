@@ -309,7 +309,7 @@ run that covers it. Findings marked open are not taken into the design yet.
        reference run with 10 ps time points through each evaluation and
        reltol 1e-4. comparator_decision_memory is off the pending list.
      - adc, model and agreement benches; reference run in the design
-       notes, section 3.2
+       notes, sections 3.6 and 3.7
    * - R28
      - The search moved the input 3 ns after the edge, so an expansion
        move of 3.2 to 6.4 LSB left up to 0.15 LSB unsettled at the next
@@ -317,7 +317,7 @@ run that covers it. Findings marked open are not taken into the design yet.
      - Serious
      - The level is read and moved 2 ns after the edge, which leaves the
        front end 8 ns.
-     - benches/search_direction.py run in the design notes, section 3.2
+     - benches/search_direction.py run in the design notes, section 1.21
    * - R29
      - The kickback of eighteen comparators lifted VBC by 0.12 to 0.15 V in
        every evaluation and pulled its clock-low level down over 16 cycles.
