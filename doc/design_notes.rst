@@ -1471,6 +1471,92 @@ Its trim codes moved from 15 (14 and 16 for comparators 14 and 15) to 16
 (15 for comparators 14 and 15), because at trtol 7 the integrator had
 moved the nominal trips across a code boundary.
 
+3.7 Regeneration in the adc bench
+---------------------------------
+
+The adc bench's search deck holds no XSPICE device, so it ran at
+ngspice's default trtol of 7 (section 1.20), and the sine deck at 1. Both
+decks now set `option trtol=1`. Forced time points every 25 ps through the
+first 1.5 ns of each evaluation were not tried in the adc bench, because
+they cost 6.79 CPU-minutes against 5.75 in the model bench's block runs
+(section 3.6). The choice was checked at tt, mismatch sample 2, against a
+reference run of the same bench with reltol 1e-4 and a time point every
+10 ps from 50 ps before each rising edge to 100 ps after the read
+(`python3 benches/adc.py --reference`, with the header and netlist that
+`signoff sim signoff/gibfold.toml adc --corner tt` wrote for sample 2).
+The old settings are those of the CI run of 1cf7808: trtol 7, the level
+moved 3 ns after the edge, and each bisection started where the input-node
+voltages cross. The new settings and the reference both move the level at
+2 ns and start where the copy currents cross (section 1.21 and R39 of the
+design review record). All three runs simulate the circuit of 1cf7808,
+before the VBC decoupling of section 10 and without the held cycle of
+section 1.21, so that they differ only in their settings. The table gives
+their figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Old settings
+     - trtol 1
+     - Reference
+   * - Search cycles
+     - 89
+     - 80
+     - 77
+   * - Comparator 5, searched trip (LSB)
+     - 4.239
+     - 4.626
+     - 4.625
+   * - Comparator 2, searched trip (LSB)
+     - 5.634
+     - 5.685
+     - 5.698
+   * - Largest trip difference from the reference (LSB)
+     - 0.665 (comparator 11)
+     - 0.050 (comparator 8)
+     -
+   * - Trim codes, comparators 0 to 15
+     - 17 16 24 14 17 3 19 18 19 15 16 14 16 16 15 15
+     - 16 17 25 12 17 5 17 18 18 13 16 18 17 16 12 15
+     - 16 17 25 12 17 5 17 18 19 13 16 18 18 16 12 15
+   * - Codes off the reference
+     - 11 of 16, up to 4 codes
+     - 2 of 16, one code each
+     -
+   * - Untrimmed error (LSB)
+     - 2.761
+     - 2.374
+     - 2.375
+   * - Predicted trimmed error (LSB)
+     - 0.333
+     - 0.287
+     - 0.286
+   * - SNDR without noise, own codes (dB)
+     - OLD_SNDR
+     - 34.525
+     - REF_SNDR
+   * - Skew (ns)
+     - 0.297
+     - 0.297
+     - 0.297
+   * - Search analysis time
+     - 1,044 s
+     - 830 s
+     - 4,260 s
+
+Every searched trip of the new settings lies within 0.05 LSB of the
+reference's, and every code within one. The reference's sine with the new
+settings' codes gave the same 64 codes as the new settings' own sine, so
+the sine's integration moves nothing, and the SNDR moves only through the
+trim codes. The reference's power record held two time points that wrote
+the same time, and its power was not compared. Comparator 5 trips at
+4.63 LSB and comparator 2 at 5.69 to 5.70 LSB under both settings that
+resolve the regeneration, where the old search closed comparator 5 at
+4.24 LSB. The old and new searches ran at the same time on a loaded
+machine, the old one at a lower priority, so their analysis times compare
+only roughly.
+
 3.8 The first converter
 -----------------------
 

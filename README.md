@@ -99,10 +99,12 @@ takes longer than its 45-minute budget.
 Each command below sets up its own Python environment in build/venv and
 needs the tools listed under Tools and the SKY130 PDK under `$PDK_ROOT`.
 
-`make sim` runs the whole converter at the typical corner with no mismatch
-(trim search, then a 64-sample sine through the transistors and the encoder
-in d_cosim) and prints the trim codes, the SNDR, the power and the sampled
-codes. It takes about 25 CPU-minutes.
+`make sim` runs the whole converter at the typical corner with no mismatch,
+as the sign-off runs it: `signoff sim` extracts the core, writes its
+typical header and runs the adc bench (trim search, then a 64-sample sine
+through the transistors and the encoder in d_cosim). It prints the trim
+codes, the searched trip levels, the SNDR, the power and the sampled codes.
+RUN_FIGURES
 
 `make test` builds the netlists, the core's layout and the encoder, and runs
 the Python tests. It is the project's test command:
