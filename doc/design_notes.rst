@@ -1028,6 +1028,10 @@ levels still differed by up to 1.06 LSB. The preset level of that trial,
 -12.2 LSB, lay near comparator 2's crossing at transition 20. The trial
 order was not kept.
 
+Both runs of that comparison flipped latches in the integrator, which was
+the cause of these differences (section 1.20), and the settings now in use
+are checked against a reference run in section 3.7.
+
 3.3 CPU time
 ------------
 
@@ -1533,7 +1537,7 @@ their figures.
      - 0.287
      - 0.286
    * - SNDR without noise, own codes (dB)
-     - OLD_SNDR
+     - 32.721
      - 34.525
      - REF_SNDR
    * - Skew (ns)
@@ -2146,6 +2150,12 @@ ss_cold, 30.8 mV at 31.5 uA at ff_hot), which the comparators' notes now
 give in place of 40 mV at 55 uA. The SR latches' load is 51 fF of wire
 and a 2.0 fF flip-flop pin on C0 and C15 and 57 fF and a pin on MSB_HI and
 MSB_LO, from the analog level's wire estimates.
+
+The adc bench takes its first decision only after VBC has settled: the
+search's first read follows seven clocked cycles at the first probe's
+level, and the sine's first sample is decided at the eighth edge
+(benches/adc.py, VBC_SETTLE_CYCLES). Seven is the worst count of the table
+above, at ff_hot.
 
 10.4 Start-up and stability
 ---------------------------

@@ -316,16 +316,21 @@ run that covers it. Findings marked open are not taken into the design yet.
        decision.
      - Serious
      - The level is read and moved 2 ns after the edge, which leaves the
-       front end 8 ns.
+       front end 8 ns, and a move of more than 2 LSB is held one more
+       cycle. Trips searched after 6 LSB jumps from above and from below
+       agree exactly.
      - benches/search_direction.py run in the design notes, section 1.21
    * - R29
      - The kickback of eighteen comparators lifted VBC by 0.12 to 0.15 V in
        every evaluation and pulled its clock-low level down over 16 cycles.
      - Serious
-     - MOS capacitors on VBC beside every comparator. The headroom row
-       covers the losing side's copy and cascode devices during
-       evaluation.
-     - trim bench (headroom_margin), startup and stability benches
+     - A 1.8 pF MOS capacitor from VBC to VDD in every comparator and a
+       generator with 12 times the current hold VBC within 15.4 mV in an
+       evaluation. The search and the sine decide first after seven
+       clocked cycles. The headroom row covers the losing side's copy and
+       cascode devices during evaluation.
+     - trim bench (headroom_margin), startup and stability benches,
+       benches/blocks/vbc_kickback.py in the design notes, section 10
    * - R30
      - The core's tail current returns through thin metal 1 to one VSS
        label.

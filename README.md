@@ -103,8 +103,12 @@ needs the tools listed under Tools and the SKY130 PDK under `$PDK_ROOT`.
 as the sign-off runs it: `signoff sim` extracts the core, writes its
 typical header and runs the adc bench (trim search, then a 64-sample sine
 through the transistors and the encoder in d_cosim). It prints the trim
-codes, the searched trip levels, the SNDR, the power and the sampled codes.
-RUN_FIGURES
+figures, and the bench's whole output (trim codes, predicted and searched
+trip levels, sampled codes, CPU minutes) is left in
+`build/signoff/gibfold.sim.adc/spec/adc/tt/command.log`. In a fresh clone
+of commit ec764dd with an empty HOME, `make sim` took 28 minutes on a
+machine that other runs were sharing (25.6 CPU-minutes for the bench) and
+printed sndr_db = 34.443 and power_mw = 17.453.
 
 `make test` builds the netlists, the core's layout and the encoder, and runs
 the Python tests. It is the project's test command:
