@@ -70,6 +70,10 @@ READ_DELAY      = 2e-9
 # discarded: 8 ns after a 6 LSB move the front end still lagged by about
 # 0.03 LSB.
 HOLD_MOVE_LSB   = 2.0
+# A probe close enough to its trip can leave the latch undecided at the read.
+# It is read once more this much later at the same level, and the next level
+# is then held one more cycle.
+LATE_READ       = 1e-9
 SEARCH_CYCLES   = 160
 GRID            = np.arange(-RAMP_LIMIT + 0.5, RAMP_LIMIT - 0.5 + 1e-9, 0.01)
 SEARCHED        = {comparator_of(j): j for j in range(24, 40)}
@@ -112,10 +116,14 @@ FIRST_EDGE      = CLOCK_START + VBC_SETTLE_CYCLES * PERIOD
 SEARCH_END      = FIRST_EDGE + (SEARCH_CYCLES + 1) * PERIOD
 
 
+def whole_ps(seconds):
+    """An instant in whole picoseconds, so that it equals the value that the deck prints
+    and ngspice stops at."""
+    return np.round(seconds * 1e12) / 1e12
+
+
 def read_time(cycle):
-    """Read instant of a search cycle, in whole picoseconds so that it equals the value
-    that the deck prints and ngspice stops at."""
-    return np.round((FIRST_EDGE + cycle * PERIOD + READ_DELAY) * 1e12) / 1e12
+    return whole_ps(FIRST_EDGE + cycle * PERIOD + READ_DELAY)
 
 
 # ---------------------------------------------------------------------------
@@ -234,7 +242,7 @@ def converter(header, netlist, vdd, first_edge, knots, amplitude, codes, marks):
 
 
 def pwl(knots, scale):
-    return "PWL(" + " ".join(f"{time:.6g} {level * scale:.6g}" for time, level in knots) + ")"
+    return "PWL(" + " ".join(f"{time:.12g} {level * scale:.6g}" for time, level in knots) + ")"
 
 
 def evaluation_marks(first_edge, stop):
@@ -246,7 +254,7 @@ def evaluation_marks(first_edge, stop):
 
 def search_marks(reference):
     """A time point at every read, so that no stop can be stepped over."""
-    marks = [read_time(cycle) for cycle in range(SEARCH_CYCLES + 1)]
+    marks = [whole_ps(read_time(cycle) + late) for cycle in range(SEARCH_CYCLES + 1) for late in (0.0, LATE_READ)]
     if reference:
         marks = sorted(set(marks) | set(evaluation_marks(CLOCK_START, SEARCH_END)))
     return marks
@@ -383,6 +391,7 @@ def plan_search(folder):
 
 
 def read_decision(path, when, vdd, cycle):
+    """Comparator bits at a read, and which outputs lie between logic levels."""
     fields = Path(path).read_text().split()
     if len(fields) != 1 + COMPARATORS:
         raise ValueError(f"{path}: expected the time and {COMPARATORS} bits, got {len(fields)} fields")
@@ -391,9 +400,7 @@ def read_decision(path, when, vdd, cycle):
         raise ValueError(f"cycle {cycle}: the transient stopped at {values[0]:.6g} s, "
                          f"where the read was due at {when:.6g} s")
     bits = values[1:]
-    if np.any((bits > 0.2 * vdd) & (bits < 0.8 * vdd)):
-        raise ValueError(f"cycle {cycle}: comparator outputs between logic levels at {when:.6g} s: {bits}")
-    return (bits > vdd / 2).astype(int)
+    return (bits > vdd / 2).astype(int), (bits > 0.2 * vdd) & (bits < 0.8 * vdd)
 
 
 SEARCH_ERROR = "search_error.txt"
@@ -417,23 +424,36 @@ def take_step(folder, vdd):
     state_path = folder / "search.json"
     if state_path.exists():
         state = json.loads(state_path.read_text())
-        bits = read_decision(folder / "decision.txt", state["read"], vdd, state["cycle"])
+        bits, undecided = read_decision(folder / "decision.txt", state["read"], vdd, state["cycle"])
+        comparator = state["pending"][0]
+        late = state["late"]
         if state["held"]:
             state["held"] = False
             probe = state["pending"]
+        elif undecided[comparator] and not late:
+            state["late"] = True
+            state["read"] = whole_ps(state["read"] + LATE_READ)
+            state_path.write_text(json.dumps(state))
+            (folder / "search.cmd").write_text(f"*ng_script\nlet searching = 1\nlet tnext = {state['read']:.12g}\n")
+            return
+        elif undecided[comparator]:
+            raise ValueError(f"cycle {state['cycle']}: comparator {comparator} still undecided at "
+                             f"{state['read']:.6g} s")
         else:
-            search.record(state, int(bits[state["pending"][0]]))
-            state["reads"].append(state["cycle"])
+            search.record(state, int(bits[comparator]))
+            state["reads"].append([state["cycle"], state["read"]])
             probe = search.next_probe(state)
         state["cycle"] += 1
+        state["late"] = False
     else:
         # The first level is set before the clock starts, so the warm-up cycles settle it
-        state = plan_search(folder) | {"cycle": 0, "held": False, "reads": []}
+        state = plan_search(folder) | {"cycle": 0, "held": False, "late": False, "reads": []}
         probe = search.next_probe(state)
+        late = False
         state["level"] = probe[1]
 
     if probe is not None:
-        state["held"] = abs(probe[1] - state["level"]) > HOLD_MOVE_LSB
+        state["held"] = late or abs(probe[1] - state["level"]) > HOLD_MOVE_LSB
         state["level"] = probe[1]
     state["read"] = read_time(state["cycle"])
     state_path.write_text(json.dumps(state))
@@ -450,12 +470,12 @@ def search_levels(folder, vdd):
     if state["pending"] is not None:
         raise ValueError("the search stopped with a probe pending; it ran out of cycles")
     log = state["log"]
-    reads = read_time(np.array(state["reads"]))
+    reads = np.array([time for _, time in state["reads"]])
     if len(reads) != len(log):
         raise ValueError(f"the search logged {len(log)} decisions at {len(reads)} reads")
     time, data = read_table(folder / "search.txt", ["inp", "inn", *BITS], stop=reads[-1] if log else None)
     bits = sample(time, data[:, 2:], reads) > vdd / 2
-    for row, (cycle, (comparator, level, bit)) in enumerate(zip(state["reads"], log)):
+    for row, ((cycle, _), (comparator, level, bit)) in enumerate(zip(state["reads"], log)):
         if bits[row, comparator] != bit:
             raise ValueError(f"cycle {cycle}: the search logged bit {bit} of comparator {comparator}, "
                              f"the record holds {int(bits[row, comparator])}")

@@ -38,9 +38,11 @@ def take_step(folder, vdd):
     path = folder / "direction.json"
     if path.exists():
         state = json.loads(path.read_text())
-        bits = adc.read_decision(folder / "decision.txt", state["read"], vdd, state["cycle"])
+        bits, undecided = adc.read_decision(folder / "decision.txt", state["read"], vdd, state["cycle"])
         if state["stage"] == "read":
             comparator = state["search"]["pending"][0]
+            if undecided[comparator]:
+                raise ValueError(f"cycle {state['cycle']}: comparator {comparator} undecided at the read")
             search.record(state["search"], int(bits[comparator]))
         state["cycle"] += 1
     else:

@@ -1488,11 +1488,12 @@ reference run of the same bench with reltol 1e-4 and a time point every
 10 ps from 50 ps before each rising edge to 100 ps after the read
 (`python3 benches/adc.py --reference`, with the header and netlist that
 `signoff sim signoff/gibfold.toml adc --corner tt` wrote for sample 2).
-The old settings are those of the CI run of 1cf7808: trtol 7, the level
-moved 3 ns after the edge, and each bisection started where the input-node
-voltages cross. The new settings and the reference both move the level at
-2 ns and start where the copy currents cross (section 1.21 and R39 of the
-design review record). All three runs simulate the circuit of 1cf7808,
+The old settings are those of commit 0183fbd, as in the CI run of
+1cf7808: trtol 7, the level moved 3 ns after the edge, and each bisection
+started where the input-node voltages cross. The new settings and the
+reference are those of commit e406a52, which move the level at 2 ns and
+start where the copy currents cross (section 1.21 and R39 of the design
+review record). All three runs simulate the circuit of 1cf7808,
 before the VBC decoupling of section 10 and without the held cycle of
 section 1.21, so that they differ only in their settings. The table gives
 their figures.

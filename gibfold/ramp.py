@@ -8,6 +8,9 @@ from gibfold.transitions import COMPARATORS, ideal_level
 from gibfold.trim import crossings_of
 
 WINDOW_LSB = 4.0
+# A deck prints its knot times rounded, so a pass's last point may fall a
+# fraction of a picosecond past the window that the bench computed.
+EDGE_TOLERANCE = 1e-12
 
 
 def whole_ns(seconds, later_ns=0):
@@ -51,7 +54,7 @@ def mean_curves(time, level, signals, up, down, grid):
         if time[0] > start or time[-1] < stop:
             raise ValueError(f"the ramp record ({time[0]:.4g} to {time[-1]:.4g} s) "
                              f"does not cover the pass from {start:.4g} to {stop:.4g} s")
-        inside = (time >= start) & (time <= stop)
+        inside = (time >= start - EDGE_TOLERANCE) & (time <= stop + EDGE_TOLERANCE)
         curves.append(pass_curve(level[inside], signals[inside], grid, rising))
     return (curves[0] + curves[1]) / 2
 

@@ -127,12 +127,12 @@ def test_cut_ramp_fails(tmp_path):
 def test_decision_file_is_checked(tmp_path):
     path = tmp_path / "decision.txt"
     path.write_text("1e-06 " + " ".join(["1.8"] * 15 + ["0"]))
-    assert adc.read_decision(path, 1e-6, VDD, 4).tolist() == [1] * 15 + [0]
+    bits, undecided = adc.read_decision(path, 1e-6, VDD, 4)
+    assert bits.tolist() == [1] * 15 + [0] and not undecided.any()
     with pytest.raises(ValueError, match="cycle 4: the transient stopped at 1e-06 s, where the read was due at 1.01e-06 s"):
         adc.read_decision(path, 1.01e-6, VDD, 4)
     path.write_text("1e-06 " + " ".join(["1.8"] * 15 + ["0.9"]))
-    with pytest.raises(ValueError, match="cycle 4: comparator outputs between logic levels"):
-        adc.read_decision(path, 1e-6, VDD, 4)
+    assert adc.read_decision(path, 1e-6, VDD, 4)[1].tolist() == [False] * 15 + [True]
     path.write_text("1e-06 1.8 0")
     with pytest.raises(ValueError, match="16 bits"):
         adc.read_decision(path, 1e-6, VDD, 4)
@@ -149,6 +149,39 @@ def test_a_missed_stop_ends_the_search_by_name(tmp_path):
     assert (tmp_path / "search.cmd").read_text().endswith("let searching = 0\n")
 
 
+def test_an_undecided_probe_is_read_again_and_the_next_level_held(tmp_path):
+    write_ramp(tmp_path, {})
+    adc.search_step(tmp_path, VDD)
+    state = json.loads((tmp_path / "search.json").read_text())
+    comparator, read = state["pending"][0], state["read"]
+    levels = ["0"] * 16
+    levels[comparator] = "0.9"
+    (tmp_path / "decision.txt").write_text(f"{read:.9g} " + " ".join(levels))
+    adc.search_step(tmp_path, VDD)
+    state = json.loads((tmp_path / "search.json").read_text())
+    assert state["late"] and state["cycle"] == 0 and state["read"] == pytest.approx(read + adc.LATE_READ, abs=1e-15)
+    assert "alter" not in (tmp_path / "search.cmd").read_text()
+    # Decided at the second read: recorded there, and the next probe is held
+    (tmp_path / "decision.txt").write_text(f"{state['read']:.9g} " + " ".join(["0"] * 16))
+    adc.search_step(tmp_path, VDD)
+    state = json.loads((tmp_path / "search.json").read_text())
+    assert state["reads"] == [[0, pytest.approx(read + adc.LATE_READ, abs=1e-15)]]
+    assert state["held"] and state["cycle"] == 1 and not state["late"]
+    # Undecided twice in a row fails the search by name
+    state_path = tmp_path / "search.json"
+    state["held"] = False
+    state_path.write_text(json.dumps(state))
+    comparator = state["pending"][0]
+    levels = ["0"] * 16
+    levels[comparator] = "0.9"
+    (tmp_path / "decision.txt").write_text(f"{state['read']:.9g} " + " ".join(levels))
+    adc.search_step(tmp_path, VDD)
+    state = json.loads(state_path.read_text())
+    (tmp_path / "decision.txt").write_text(f"{state['read']:.9g} " + " ".join(levels))
+    with pytest.raises(SystemExit, match=f"cycle 1: comparator {comparator} still undecided"):
+        adc.search_step(tmp_path, VDD)
+
+
 def test_every_read_is_a_forced_time_point():
     reads = [adc.read_time(cycle) for cycle in range(adc.SEARCH_CYCLES)]
     assert set(reads) <= set(adc.search_marks(False))
@@ -161,7 +194,7 @@ def test_every_read_is_a_forced_time_point():
 
 
 def test_search_log_must_match_the_record(tmp_path):
-    state = {"pending": None, "log": [[3, 0.5, 1]], "reads": [0], "cycle": 1, "comparators": {}}
+    state = {"pending": None, "log": [[3, 0.5, 1]], "reads": [[0, adc.read_time(0)]], "cycle": 1, "comparators": {}}
     (tmp_path / "search.json").write_text(json.dumps(state))
     read = adc.read_time(0)
     time = np.array([0, read - 1e-9, read + 1e-9])
