@@ -299,6 +299,29 @@ therefore made by hand in a scratch copy, on the header and netlist that
 SIGNOFF_NETLIST=N SIGNOFF_DIR=D python3 benches/model.py`, with H and N
 the header.spice and cells.spice of that sample's run folder.
 
+1.25 A probe left its latch undecided at the 2 ns read
+------------------------------------------------------
+
+The first CI run with the read at 2 ns stopped the search at ff_hot,
+sample 1, in cycle 28: comparator 10's output stood at 1.27 V at the read,
+between the logic levels, because the probe lay close enough to its trip
+for the latch to regenerate late. A probe whose own output is undecided at
+the read is now read once more 1 ns later at the same level, the next
+level is held one more cycle, since the front end then has only 7 ns, and
+a probe still undecided then fails the run by name. The outputs of the
+comparators that are not probed are not judged.
+
+1.26 A ramp knot printed to six digits fell past its window
+-----------------------------------------------------------
+
+The same CI run stopped at ss_cold, sample 2, because the rising pass
+reached only 34.485 LSB of the 34.5 LSB that the curves need. The deck
+printed the top knot at 8.20005e-07 s, 0.13 ps after the window end that
+the bench computed, so the point at the top fell outside the pass, and
+the step before it was 5 ns. Earlier runs had happened to place a point
+between. The knots are now printed to twelve digits, and a pass takes the
+points within 1 ps of its window (gibfold/ramp.py, EDGE_TOLERANCE).
+
 2. Limits and their attempts
 ============================
 
