@@ -74,6 +74,7 @@ HOLD_MOVE_LSB   = 2.0
 # It is read once more this much later at the same level, and the next level
 # is then held one more cycle.
 LATE_READ       = 1e-9
+STOP_LEAD       = 1e-12
 SEARCH_CYCLES   = 160
 GRID            = np.arange(-RAMP_LIMIT + 0.5, RAMP_LIMIT - 0.5 + 1e-9, 0.01)
 SEARCHED        = {comparator_of(j): j for j in range(24, 40)}
@@ -253,8 +254,9 @@ def evaluation_marks(first_edge, stop):
 
 
 def search_marks(reference):
-    """A time point at every read, so that no stop can be stepped over."""
-    marks = [whole_ps(read_time(cycle) + late) for cycle in range(SEARCH_CYCLES + 1) for late in (0.0, LATE_READ)]
+    """A time point at the ramp's end and at every read, so that no stop can be stepped over."""
+    marks = [RAMP_END] + [whole_ps(read_time(cycle) + late) for cycle in range(SEARCH_CYCLES + 1)
+                          for late in (0.0, LATE_READ)]
     if reference:
         marks = sorted(set(marks) | set(evaluation_marks(CLOCK_START, SEARCH_END)))
     return marks
@@ -281,19 +283,23 @@ def search_deck(folder, header, netlist, vdd, reference=False):
         *options(reference),
         f"save inp inn {' '.join(BITS)} {' '.join(INPUT_NODES)} {' '.join(LATCH_NODES)} {' '.join(IDENTITY_NODES)}",
         f"save {' '.join(COPY_CURRENTS)}",
-        f"stop when time = {RAMP_END:.6g}",
+        f"stop when time > {RAMP_END - STOP_LEAD:.12g}",
         f"tran 20p {SEARCH_END:.6g} 0 {RAMP_MAX_STEP:.6g}",
         f"wrdata identity.txt {' '.join(IDENTITY_NODES)}",
         f"wrdata ramp.txt inp inn {' '.join(INPUT_NODES)} {' '.join(LATCH_NODES)} {' '.join(COPY_CURRENTS)}",
         step,
         "source search.cmd",
         # The loop sets each stop itself: ngspice ignores a stop that a sourced script sets.
+        # A stop on time = T was once stepped over, so each stop is the first point past
+        # T - 1 ps, which the knot of vmarks at T places within a picosecond of the read.
         "let cycle = 0",
         f"while cycle < {SEARCH_CYCLES}",
         "  if searching = 0",
         "    break",
         "  end",
-        "  stop when time = $&tnext",
+        "  delete all",
+        f"  let tstop = tnext - {STOP_LEAD:.6g}",
+        "  stop when time > $&tstop",
         "  resume",
         "  let last = length(time) - 1",
         "  let now = time[last]",
@@ -352,7 +358,7 @@ def sine_deck(folder, header, netlist, vdd, codes, reference=False):
 def ramp_record(folder):
     """Time, input level, input-node differences, latch nodes and copy-current differences."""
     names = ["inp", "inn", *INPUT_NODES, *LATCH_NODES, *COPY_CURRENTS]
-    time, data = read_table(folder / "ramp.txt", names, start=0.0, stop=RAMP_END)
+    time, data = read_table(folder / "ramp.txt", names, start=0.0, stop=RAMP_END - STOP_LEAD)
     level = (data[:, 0] - data[:, 1]) / LSB
     inputs = data[:, 2:2 + 2 * COMPARATORS]
     differential = inputs[:, 0::2] - inputs[:, 1::2]
@@ -473,6 +479,8 @@ def search_levels(folder, vdd):
     reads = np.array([time for _, time in state["reads"]])
     if len(reads) != len(log):
         raise ValueError(f"the search logged {len(log)} decisions at {len(reads)} reads")
+    # Each read stopped within STOP_LEAD before its instant, and the record ends there
+    reads = reads - STOP_LEAD
     time, data = read_table(folder / "search.txt", ["inp", "inn", *BITS], stop=reads[-1] if log else None)
     bits = sample(time, data[:, 2:], reads) > vdd / 2
     for row, ((cycle, _), (comparator, level, bit)) in enumerate(zip(state["reads"], log)):

@@ -104,6 +104,8 @@ Cfq    fq     0  20f
 
 .control
 set num_threads=1
+* A step longer than twice the latch's 50 to 70 ps time constant flips it
+option trtol=1
 save v(clk) v(q) v(fq) v(inp) v(inn) v(finp) v(ramp) i(vdd)
 
 * ---------------------------------------------------------------------------
