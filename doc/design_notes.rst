@@ -270,7 +270,7 @@ of 1cf7808, before the VBC decoupling of section 10.
 `make sim` in a fresh clone once ran past a search stop, read its decision
 at the transient's end and failed with a message that named no cycle.
 Every read instant is now a forced time point of the deck (a knot of a
-0 V source) as well as a stop, the read instants are whole picoseconds so
+0 V source) as well as a stop (section 1.27), the read instants are whole picoseconds so
 that the deck's printed value and the bench's agree to the bit, and a step
 that finds the transient stopped elsewhere ends the search with its cycle,
 the time reached and the time due. `make sim` now runs the adc bench
@@ -321,6 +321,20 @@ the bench computed, so the point at the top fell outside the pass, and
 the step before it was 5 ns. Earlier runs had happened to place a point
 between. The knots are now printed to twelve digits, and a pass takes the
 points within 1 ps of its window (gibfold/ramp.py, EDGE_TOLERANCE).
+
+1.27 A stop on time = T was stepped over at 2.434 us
+----------------------------------------------------
+
+The second CI run with the new search stopped at ff_hot, sample 1, in
+cycle 80: the transient ran on to its end at 3.242 us past the stop at
+2.434 us, although a knot of vmarks forced a time point there. An earlier
+run at tt had stopped at the same instant a fraction of an ulp early, so
+the time point landed next to the stop value rather than on it, and an
+equality can miss it. Each stop is now `stop when time > T - 1 ps`,
+cleared with `delete all` before the next is set, so it fires at the
+first point past that instant wherever it lies, and the knot at T puts
+that point within a picosecond of the read. The ramp's end is stopped the
+same way.
 
 2. Limits and their attempts
 ============================
