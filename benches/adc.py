@@ -74,7 +74,10 @@ HOLD_MOVE_LSB   = 2.0
 # It is read once more this much later at the same level, and the next level
 # is then held one more cycle.
 LATE_READ       = 1e-9
-STOP_LEAD       = 1e-12
+# A stop fires at the first time point past its instant, which the knot
+# there keeps within tens of picoseconds. The decision is held for 8 ns, so
+# a read this much late is harmless.
+STOP_WINDOW     = 500e-12
 SEARCH_CYCLES   = 160
 GRID            = np.arange(-RAMP_LIMIT + 0.5, RAMP_LIMIT - 0.5 + 1e-9, 0.01)
 SEARCHED        = {comparator_of(j): j for j in range(24, 40)}
@@ -283,23 +286,21 @@ def search_deck(folder, header, netlist, vdd, reference=False):
         *options(reference),
         f"save inp inn {' '.join(BITS)} {' '.join(INPUT_NODES)} {' '.join(LATCH_NODES)} {' '.join(IDENTITY_NODES)}",
         f"save {' '.join(COPY_CURRENTS)}",
-        f"stop when time > {RAMP_END - STOP_LEAD:.12g}",
+        f"stop when time > {RAMP_END:.12g}",
         f"tran 20p {SEARCH_END:.6g} 0 {RAMP_MAX_STEP:.6g}",
         f"wrdata identity.txt {' '.join(IDENTITY_NODES)}",
         f"wrdata ramp.txt inp inn {' '.join(INPUT_NODES)} {' '.join(LATCH_NODES)} {' '.join(COPY_CURRENTS)}",
         step,
         "source search.cmd",
         # The loop sets each stop itself: ngspice ignores a stop that a sourced script sets.
-        # A stop on time = T was once stepped over, so each stop is the first point past
-        # T - 1 ps, which the knot of vmarks at T places within a picosecond of the read.
+        # A stop on time = T was once stepped over, so each stop is the first point past T.
         "let cycle = 0",
         f"while cycle < {SEARCH_CYCLES}",
         "  if searching = 0",
         "    break",
         "  end",
         "  delete all",
-        f"  let tstop = tnext - {STOP_LEAD:.6g}",
-        "  stop when time > $&tstop",
+        "  stop when time > $&tnext",
         "  resume",
         "  let last = length(time) - 1",
         "  let now = time[last]",
@@ -358,7 +359,7 @@ def sine_deck(folder, header, netlist, vdd, codes, reference=False):
 def ramp_record(folder):
     """Time, input level, input-node differences, latch nodes and copy-current differences."""
     names = ["inp", "inn", *INPUT_NODES, *LATCH_NODES, *COPY_CURRENTS]
-    time, data = read_table(folder / "ramp.txt", names, start=0.0, stop=RAMP_END - STOP_LEAD)
+    time, data = read_table(folder / "ramp.txt", names, start=0.0, stop=RAMP_END)
     level = (data[:, 0] - data[:, 1]) / LSB
     inputs = data[:, 2:2 + 2 * COMPARATORS]
     differential = inputs[:, 0::2] - inputs[:, 1::2]
@@ -402,7 +403,7 @@ def read_decision(path, when, vdd, cycle):
     if len(fields) != 1 + COMPARATORS:
         raise ValueError(f"{path}: expected the time and {COMPARATORS} bits, got {len(fields)} fields")
     values = np.array(fields, dtype=float)
-    if abs(values[0] - when) > 50e-12:
+    if not -1e-12 <= values[0] - when <= STOP_WINDOW:
         raise ValueError(f"cycle {cycle}: the transient stopped at {values[0]:.6g} s, "
                          f"where the read was due at {when:.6g} s")
     bits = values[1:]
@@ -479,8 +480,6 @@ def search_levels(folder, vdd):
     reads = np.array([time for _, time in state["reads"]])
     if len(reads) != len(log):
         raise ValueError(f"the search logged {len(log)} decisions at {len(reads)} reads")
-    # Each read stopped within STOP_LEAD before its instant, and the record ends there
-    reads = reads - STOP_LEAD
     time, data = read_table(folder / "search.txt", ["inp", "inn", *BITS], stop=reads[-1] if log else None)
     bits = sample(time, data[:, 2:], reads) > vdd / 2
     for row, ((cycle, _), (comparator, level, bit)) in enumerate(zip(state["reads"], log)):

@@ -330,11 +330,14 @@ cycle 80: the transient ran on to its end at 3.242 us past the stop at
 2.434 us, although a knot of vmarks forced a time point there. An earlier
 run at tt had stopped at the same instant a fraction of an ulp early, so
 the time point landed next to the stop value rather than on it, and an
-equality can miss it. Each stop is now `stop when time > T - 1 ps`,
-cleared with `delete all` before the next is set, so it fires at the
-first point past that instant wherever it lies, and the knot at T puts
-that point within a picosecond of the read. The ramp's end is stopped the
-same way.
+equality can miss it. Each stop is now `stop when time > T`, cleared with
+`delete all` before the next is set, so it fires at the first point past
+T wherever it lies, and the knot at T keeps that point 10 to 50 ps after
+T. A read may come up to 500 ps late (STOP_WINDOW), because the decision
+is held until the next edge. A first version stopped at T - 1 ps and
+demanded the read within 50 ps of T. Its stops also came 10 to 50 ps
+after T, so the next CI run failed its reads at 50 ps late. The ramp's
+end is stopped the same way.
 
 2. Limits and their attempts
 ============================
