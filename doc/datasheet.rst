@@ -97,7 +97,7 @@ its sign-off combine them as listed in section 4.
 4. Performance
 ==============
 
-The figures below come from one `.ci/run` of commit 1cf7808 in a clean
+The figures below come from one `.ci/run` of commit c10bcfd in a clean
 clone (`signoff run signoff/gibfold.toml`), read from its spec/values.csv
 by doc/plots/results_table.py. The core (folders and division array) is
 the extraction of its layout in every bench that holds it, and the other
@@ -124,13 +124,13 @@ The rows of the converter on transistors are listed below.
      - Source
    * - zero_crossing
      - <= 0.6 LSB
-     - 0.2431 to 0.3576 LSB
+     - 0.2426 to 0.3601 LSB
      - 8
      - tt
      - schematic, extracted core
    * - trim_span
      - >= 3 LSB
-     - 3.027 to 3.407 LSB
+     - 3.027 to 3.406 LSB
      - 9
      - tt, ss_cold, ff_hot
      - schematic, extracted core
@@ -142,31 +142,31 @@ The rows of the converter on transistors are listed below.
      - schematic, extracted core
    * - function_typical
      - >= 29 dB
-     - 32.69 to 34.67 dB
+     - 34.64 to 34.98 dB
      - 2
      - tt
      - schematic, extracted core
    * - sndr
      - >= 29 dB
-     - 31.36 to 35.32 dB
+     - 34.64 to 35.85 dB
      - 6
      - tt, ss_cold, ff_hot
      - schematic, extracted core
    * - power
      - <= 24 mW
-     - 16.56 to 17.86 mW
+     - 16.81 to 18.1 mW
      - 2
      - tt
      - schematic, extracted core
    * - sndr_typical_stretch
      - >= 33 dB (stretch)
-     - 32.69 to 34.67 dB
+     - 34.64 to 34.98 dB
      - 2
      - tt
      - schematic, extracted core
    * - coarse_fine_skew
      - >= -0.4 and <= 0.4 ns
-     - 0.287 to 0.33 ns
+     - 0.278 to 0.354 ns
      - 6
      - tt, ss_cold, ff_hot
      - schematic, extracted core
@@ -185,7 +185,7 @@ The rows of the converter on transistors are listed below.
 
 ngspice's devices are silent in a transient, so each SNDR holds a noise
 estimate from .noise (input_noise), added as power. The noiseless SNDR of
-the same runs was 31.40 to 35.35 dB. The trim rows hold at every corner
+the same runs was 34.69 to 35.88 dB. The trim rows hold at every corner
 and temperature by about 1 %, the least span at ss_cold and -40 C and the
 largest step at ff_hot and 85 C, because the trim line holds its unit
 current at a fixed fraction of a folder tail (within 0.8 % over the
@@ -208,19 +208,19 @@ listed below.
      - Source
    * - stability
      - >= 60 deg
-     - 80.35 to 89.43 deg
+     - 80.14 to 89.05 deg
      - 3
      - tt, ss_cold, ff_hot
      - schematic, extracted core
    * - startup
      - >= 0 and <= 1000 ns
-     - 532.8 to 964.6 ns
+     - 533 to 964.3 ns
      - 12
      - tt, ss_cold, ff_hot
      - schematic, extracted core
    * - startup_late_references
      - >= 10 uA
-     - 22.92 to 56.54 uA
+     - 21.2 to 56.61 uA
      - 12
      - tt, ss_cold, ff_hot
      - schematic, extracted core
@@ -238,7 +238,7 @@ listed below.
      - schematic, extracted core
    * - stability_temperature
      - >= 60 deg
-     - 76.35 to 89.59 deg
+     - 76.22 to 89.31 deg
      - 6
      - tt, ss_cold, ff_hot
      - schematic, extracted core
@@ -268,7 +268,7 @@ listed below.
      - schematic, extracted core
    * - bias_spread_trim_line
      - sigma/mean <= 0.03
-     - 0.02756
+     - 0.02757
      - 1
      - tt
      - schematic, extracted core
@@ -278,7 +278,7 @@ path's tail, which has the core tails' size and gate, over ten fixed-seed
 samples. An operating-point sensitivity estimate from the kit's matching
 constants puts its sigma near 3.9 %, above the ten samples' 2.3 %, so the
 spread of a given die can exceed the row's 3 %. The start-up row's worst
-case is 964.6 ns at ss_cold and 85 C after the 10 ns supply ramp.
+case is 964.3 ns at ss_cold and 85 C after the 10 ns supply ramp.
 
 4.3 Model and logic
 -------------------
@@ -299,7 +299,7 @@ below.
      - Source
    * - model_dnl
      - <= 0.5 LSB
-     - 0.2155 to 0.3448 LSB
+     - 0.242 to 0.3318 LSB
      - 6
      - tt, ss_cold, ff_hot
      - model
@@ -317,19 +317,19 @@ below.
      - model
    * - model_trim_residual
      - <= 0.4 LSB
-     - 0.2733 to 0.343 LSB
+     - 0.2832 to 0.3201 LSB
      - 6
      - tt, ss_cold, ff_hot
      - model
    * - model_nyquist_stretch
      - >= 30 dB (stretch)
-     - 25.44 to 27.32 dB
+     - 25.59 to 27.23 dB
      - 6
      - tt, ss_cold, ff_hot
      - model
    * - model_agreement
      - <= 0.25 LSB
-     - 0.0042 LSB
+     - 0.0033 LSB
      - 1
      - tt
      - schematic, extracted core
@@ -385,40 +385,40 @@ below, from the adc bench (transistors) and the model bench.
      - Model, trimmed
    * - tt
      - 1
-     - 1.584 LSB
-     - 0.237 LSB
-     - 1.421 LSB
-     - 0.283 LSB
+     - 1.654 LSB
+     - 0.275 LSB
+     - 1.658 LSB
+     - 0.294 LSB
    * - tt
      - 2
-     - 2.761 LSB
-     - 0.333 LSB
-     - 2.365 LSB
-     - 0.291 LSB
-   * - ss_cold
-     - 1
-     - 1.977 LSB
-     - 0.232 LSB
-     - 1.396 LSB
-     - 0.289 LSB
-   * - ss_cold
-     - 2
-     - 2.760 LSB
-     - 0.297 LSB
-     - 2.221 LSB
-     - 0.343 LSB
-   * - ff_hot
-     - 1
-     - 1.643 LSB
-     - 0.267 LSB
-     - 1.389 LSB
-     - 0.273 LSB
-   * - ff_hot
-     - 2
-     - 2.971 LSB
-     - 0.340 LSB
-     - 2.158 LSB
+     - 1.583 LSB
+     - 0.298 LSB
+     - 1.524 LSB
      - 0.313 LSB
+   * - ss_cold
+     - 1
+     - 1.759 LSB
+     - 0.286 LSB
+     - 1.804 LSB
+     - 0.283 LSB
+   * - ss_cold
+     - 2
+     - 1.589 LSB
+     - 0.309 LSB
+     - 1.522 LSB
+     - 0.313 LSB
+   * - ff_hot
+     - 1
+     - 1.600 LSB
+     - 0.311 LSB
+     - 1.621 LSB
+     - 0.320 LSB
+   * - ff_hot
+     - 2
+     - 1.646 LSB
+     - 0.265 LSB
+     - 1.542 LSB
+     - 0.312 LSB
 
 The transistors' trimmed figure is predicted by the adc bench from the
 measured currents and offsets with the fitted codes, and the model's is

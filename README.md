@@ -34,8 +34,8 @@ CLK ──> clock driver ──> 18 comparators, encoder
 
 ## Results
 
-The figures below come from one `.ci/run` of commit 1cf7808 in a clean
-clone (53 minutes on eight cores), generated from its
+The figures below come from one `.ci/run` of commit c10bcfd in a clean
+clone, generated from its
 `build/signoff/gibfold/spec/values.csv` by `doc/plots/results_table.py
 --markdown`. The core (folders and division array) is the extraction of
 its layout in every bench that holds it, and the other analog blocks are
@@ -47,37 +47,37 @@ more detail.
 
 | Row | Limit | Figure | Runs | Corners | Source |
 |---|---|---|---|---|---|
-| zero_crossing | <= 0.6 LSB | 0.2431 to 0.3576 LSB | 8 | tt | schematic, extracted core |
-| trim_span | >= 3 LSB | 3.027 to 3.407 LSB | 9 | tt, ss_cold, ff_hot | schematic, extracted core |
+| zero_crossing | <= 0.6 LSB | 0.2426 to 0.3601 LSB | 8 | tt | schematic, extracted core |
+| trim_span | >= 3 LSB | 3.027 to 3.406 LSB | 9 | tt, ss_cold, ff_hot | schematic, extracted core |
 | trim_step | <= 0.3 LSB | 0.2653 to 0.2979 LSB | 9 | tt, ss_cold, ff_hot | schematic, extracted core |
-| function_typical | >= 29 dB | 32.69 to 34.67 dB | 2 | tt | schematic, extracted core |
-| sndr | >= 29 dB | 31.36 to 35.32 dB | 6 | tt, ss_cold, ff_hot | schematic, extracted core |
-| power | <= 24 mW | 16.56 to 17.86 mW | 2 | tt | schematic, extracted core |
-| sndr_typical_stretch | >= 33 dB (stretch) | 32.69 to 34.67 dB | 2 | tt | schematic, extracted core |
-| stability | >= 60 deg | 80.35 to 89.43 deg | 3 | tt, ss_cold, ff_hot | schematic, extracted core |
-| startup | >= 0 and <= 1000 ns | 532.8 to 964.6 ns | 12 | tt, ss_cold, ff_hot | schematic, extracted core |
-| model_dnl | <= 0.5 LSB | 0.2155 to 0.3448 LSB | 6 | tt, ss_cold, ff_hot | model |
+| function_typical | >= 29 dB | 34.64 to 34.98 dB | 2 | tt | schematic, extracted core |
+| sndr | >= 29 dB | 34.64 to 35.85 dB | 6 | tt, ss_cold, ff_hot | schematic, extracted core |
+| power | <= 24 mW | 16.81 to 18.1 mW | 2 | tt | schematic, extracted core |
+| sndr_typical_stretch | >= 33 dB (stretch) | 34.64 to 34.98 dB | 2 | tt | schematic, extracted core |
+| stability | >= 60 deg | 80.14 to 89.05 deg | 3 | tt, ss_cold, ff_hot | schematic, extracted core |
+| startup | >= 0 and <= 1000 ns | 533 to 964.3 ns | 12 | tt, ss_cold, ff_hot | schematic, extracted core |
+| model_dnl | <= 0.5 LSB | 0.242 to 0.3318 LSB | 6 | tt, ss_cold, ff_hot | model |
 | model_missing_codes | <= 0 | 0 | 6 | tt, ss_cold, ff_hot | model |
 | model_monotonic | <= 0 | 0 | 6 | tt, ss_cold, ff_hot | model |
-| model_trim_residual | <= 0.4 LSB | 0.2733 to 0.343 LSB | 6 | tt, ss_cold, ff_hot | model |
-| model_nyquist_stretch | >= 30 dB (stretch) | 25.44 to 27.32 dB | 6 | tt, ss_cold, ff_hot | model |
-| model_agreement | <= 0.25 LSB | 0.0042 LSB | 1 | tt | schematic, extracted core |
+| model_trim_residual | <= 0.4 LSB | 0.2832 to 0.3201 LSB | 6 | tt, ss_cold, ff_hot | model |
+| model_nyquist_stretch | >= 30 dB (stretch) | 25.59 to 27.23 dB | 6 | tt, ss_cold, ff_hot | model |
+| model_agreement | <= 0.25 LSB | 0.0033 LSB | 1 | tt | schematic, extracted core |
 | encoder_bench | <= 0 | 0 | 1 | tt | logic |
 | encoder_reset | <= 0 | 0 | 1 | tt | logic |
 | encoder_slack | >= 0 ns | 0.284 ns | 1 | tt | logic |
 | encoder_route | <= 0 | 0 | 1 | tt | logic |
-| startup_late_references | >= 10 uA | 22.92 to 56.54 uA | 12 | tt, ss_cold, ff_hot | schematic, extracted core |
-| coarse_fine_skew | >= -0.4 and <= 0.4 ns | 0.287 to 0.33 ns | 6 | tt, ss_cold, ff_hot | schematic, extracted core |
+| startup_late_references | >= 10 uA | 21.2 to 56.61 uA | 12 | tt, ss_cold, ff_hot | schematic, extracted core |
+| coarse_fine_skew | >= -0.4 and <= 0.4 ns | 0.278 to 0.354 ns | 6 | tt, ss_cold, ff_hot | schematic, extracted core |
 | trim_search_coverage | >= 63 | 65 | 6 | tt, ss_cold, ff_hot | schematic, extracted core |
 | headroom_margin | >= 50 mV | 50.9 to 130.7 mV | 9 | tt, ss_cold, ff_hot | schematic, extracted core |
 | reference_stability | >= 60 deg | 64.55 to 69.34 deg | 3 | tt, ss_cold, ff_hot | schematic, extracted core |
-| stability_temperature | >= 60 deg | 76.35 to 89.59 deg | 6 | tt, ss_cold, ff_hot | schematic, extracted core |
+| stability_temperature | >= 60 deg | 76.22 to 89.31 deg | 6 | tt, ss_cold, ff_hot | schematic, extracted core |
 | reference_stability_temperature | >= 60 deg | 64.55 to 69.34 deg | 6 | tt, ss_cold, ff_hot | schematic, extracted core |
 | reference_startup | >= 0 and <= 1000 ns | 176.3 to 222.3 ns | 12 | tt, ss_cold, ff_hot | schematic, extracted core |
 | input_noise | <= 0.2 LSB | 0.02791 to 0.0487 LSB | 3 | tt, ss_cold, ff_hot | schematic, extracted core |
 | bias_spread_folder_tail | sigma/mean <= 0.03 | 0.02299 | 1 | tt | schematic, extracted core |
 | bias_spread_preamp_tail | sigma/mean <= 0.03 | 0.01833 | 1 | tt | schematic, extracted core |
-| bias_spread_trim_line | sigma/mean <= 0.03 | 0.02756 | 1 | tt | schematic, extracted core |
+| bias_spread_trim_line | sigma/mean <= 0.03 | 0.02757 | 1 | tt | schematic, extracted core |
 
 The drawn core passed its own configuration, `signoff run
 signoff/core.toml`, in the same run: no DRC errors, an LVS match, and a
@@ -87,12 +87,11 @@ drawn short (zero_crossing), the trim DAC's bit 3 drawn with half its
 units (model_trim_residual), the bubble filter skipping the top comparator
 (encoder_bench), and a division unit's drain on the neighbouring output
 (LVS of the core). The model's 48.8 MHz stretch row is missed in every
-sample, and the transistors' 33 dB stretch row in one of the two tt
-samples. Neither gates the sign-off. Items
-still open are listed in `signoff/pending`: the folder tail's spread
-passes on its ten samples while a sensitivity estimate puts it near
-3.9 %, the clocked trip search does not repeat exactly, and the whole CI
-takes longer than its 45-minute budget.
+sample. It does not gate the sign-off. Items still open are listed in
+`signoff/pending`: the folder tail's spread passes on its ten samples
+while a sensitivity estimate puts it near 3.9 %, the trim step is judged
+without mismatch, and the whole CI takes longer than its 45-minute budget
+(the spec check alone took 42 minutes in this run).
 
 ## Commands
 
