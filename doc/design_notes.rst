@@ -1114,14 +1114,14 @@ The sine cycle keeps about 113 time points with the encoder against about
 3.4 CPU minutes in CI
 ---------------------
 
-The table below gives each bench's time a run in the CI run of commit
-1cf7808, in a clean clone with every run of the sign-off going at once on
-the eight cores, with the core drawn and extracted. Each ngspice run is one
-thread, so its wall time is taken as its CPU time, from its run folder's
-file times. The adc, model and agreement benches print their own CPU
-minutes, and the flow runs on two threads, so its figure is wall minutes.
-The spec check took 2,034 s, the planted faults 1,017 s and the whole CI
-53 minutes.
+The table below gives each bench's minutes a run at ss_cold (at tt for the
+benches that run only there) and its CPU minutes over all runs, in the CI
+run of commit c10bcfd in a clean clone, with every run of the sign-off
+going at once on the eight cores. Each ngspice run is one thread, so its
+wall time is taken as its CPU time, from its run folder's file times. The
+adc, model and agreement benches print their own CPU minutes, and the flow
+runs on two threads, so its figure is wall minutes. The spec check took
+2,510 s. The fault re-runs had not all finished when this table was made.
 
 .. list-table::
    :header-rows: 1
@@ -1130,71 +1130,60 @@ The spec check took 2,034 s, the planted faults 1,017 s and the whole CI
      - Runs
      - Minutes a run
      - CPU minutes
-   * - adc, ss_cold
-     - 2
-     - 25.4 to 25.6
-     - 51
-   * - adc, tt and ff_hot
-     - 4
-     - 21.6 to 23.4
-     - 91
-   * - model
+   * - adc
      - 6
-     - 4.8 to 5.6
-     - 31
-   * - agreement (tt)
-     - 1
-     - 4.8
-     - 5
+     - 28.6 to 30.3 (ss_cold)
+     - 177
    * - trim
      - 9
-     - 2.8 to 4.6
-     - 33
-   * - startup, 10 us ramp
+     - 4.0 to 5.8 (ss_cold)
+     - 45
+   * - model
      - 6
-     - 1.5 to 2.7
+     - 5.7 to 6.0 (ss_cold)
+     - 34
+   * - startup
      - 12
-   * - startup, 10 ns ramp
-     - 6
-     - 1.3 to 1.8
-     - 9
+     - 1.5 to 2.1 (ss_cold)
+     - 21
+   * - zc
+     - 8
+     - 2.4 to 2.8 (tt)
+     - 20
    * - stability
      - 9
-     - 0.5 to 1.8
-     - 9
-   * - zc (tt)
-     - 8
-     - 1.6 to 1.9
-     - 13
-   * - noise
-     - 3
-     - 0.4 to 1.9
-     - 3
-   * - bias (tt)
+     - 0.6 to 1.9 (ss_cold)
      - 10
-     - 0.2 to 0.5
-     - 3
+   * - agreement
+     - 1
+     - 5.2 (tt)
+     - 5
    * - flow (two threads, wall time)
      - 1
-     - 3.8
+     - 3.8 (tt)
      - 4
+   * - noise
+     - 3
+     - 1.8 (ss_cold)
+     - 3
+   * - bias
+     - 10
+     - 0.2 to 0.5 (tt)
+     - 3
    * - encoder
      - 1
-     - 0.2
-     - 0
-   * - fault re-run: zc (preamp load)
-     - 8
-     - 1.5 to 1.9
-     - 13
-   * - fault re-run: model (trim DAC bit 3)
-     - 6
-     - 4.6 to 6.3
-     - 33
-   * - fault re-run: encoder (top bubble)
-     - 1
-     - 0.1
+     - 0.1 (tt)
      - 0
 
+The spec check's runs add up to about 322 CPU-minutes against about 263
+in the CI run of 1cf7808, and the six adc runs to 177 against 142. Each
+adc run's search process took 15.4 to 17.0 CPU-minutes against 11.8 to
+12.6 in the CI run of b9f6625 the same day, which stopped on time = T, so
+the stop at the first point past T, with its three forced points a cycle,
+costs about 3.5 CPU-minutes a run and is the first lever to take back.
+The trim bench's evaluation run added about 1.3 CPU-minutes a run.
+
+The earlier figures of this section, from the CI run of 1cf7808, follow.
 The spec check's runs add up to about 263 CPU-minutes, and the six adc
 runs alone to 142. The planted faults run after the spec check and at the
 same time as each other, and the model fault takes its row corner by
@@ -1580,7 +1569,7 @@ their figures.
    * - SNDR without noise, own codes (dB)
      - 32.721
      - 34.525
-     - REF_SNDR
+     - 34.464
    * - Skew (ns)
      - 0.297
      - 0.297
@@ -1594,8 +1583,10 @@ Every searched trip of the new settings lies within 0.05 LSB of the
 reference's, and every code within one. The reference's sine with the new
 settings' codes gave the same 64 codes as the new settings' own sine, so
 the sine's integration moves nothing, and the SNDR moves only through the
-trim codes. The reference's power record held two time points that wrote
-the same time, and its power was not compared. Comparator 5 trips at
+trim codes: with its own codes, one higher at comparators 8 and 12, the
+reference gave 34.464 dB, 0.061 dB from the new settings' 34.525 dB. The
+reference sine with the new codes held two time points that wrote the same
+time in its power record, and its power was not compared. Comparator 5 trips at
 4.63 LSB and comparator 2 at 5.69 to 5.70 LSB under both settings that
 resolve the regeneration, where the old search closed comparator 5 at
 4.24 LSB. The old and new searches ran at the same time on a loaded
