@@ -1177,7 +1177,7 @@ runs on two threads, so its figure is wall minutes. The spec check took
 
 The spec check's runs add up to about 322 CPU-minutes against about 263
 in the CI run of 1cf7808, and the six adc runs to 177 against 142. Each
-adc run's search process took 15.4 to 17.0 CPU-minutes against 11.8 to
+adc run's search process took 15.4 to 18.0 CPU-minutes against 11.8 to
 12.6 in the CI run of b9f6625 the same day, which stopped on time = T.
 The stop at the first point past T and its forced points are the likely
 cause of the 3.5 CPU-minutes, but no run has isolated them, and they are
