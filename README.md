@@ -101,8 +101,8 @@ needs the tools listed under Tools and the SKY130 PDK under `$PDK_ROOT`.
 `make sim` runs the whole converter at the typical corner with no mismatch,
 as the sign-off runs it: `signoff sim` extracts the core, writes its
 typical header and runs the adc bench (trim search, then a 64-sample sine
-through the transistors and the encoder in d_cosim). It prints the trim
-figures, and the bench's whole output (trim codes, predicted and searched
+through the transistors and the encoder in d_cosim). It prints the bench's
+figures (threshold errors, SNDR, power, skew), and its whole output (trim codes, predicted and searched
 trip levels, sampled codes, CPU minutes) is left in
 `build/signoff/gibfold.sim.adc/spec/adc/tt/command.log`. In a fresh clone
 of commit ec764dd with an empty HOME, `make sim` took 28 minutes on a
