@@ -1121,7 +1121,9 @@ going at once on the eight cores. Each ngspice run is one thread, so its
 wall time is taken as its CPU time, from its run folder's file times. The
 adc, model and agreement benches print their own CPU minutes, and the flow
 runs on two threads, so its figure is wall minutes. The spec check took
-2,510 s. The fault re-runs had not all finished when this table was made.
+2,510 s and the whole CI 58 minutes, with 366 CPU-minutes of user and
+system time for .ci/run (244 in the CI run of 0183fbd). The fault re-runs
+had not all finished when this table was made.
 
 .. list-table::
    :header-rows: 1
