@@ -21,6 +21,9 @@ TARGETS = {0: 2.0, 2: 4.0, 13: -1.0}
 SETTLE, RAMP, HOLD = 50e-9, 150e-9, 100e-9
 CODES_START = SETTLE + 2 * RAMP + HOLD
 WINDOW = 5.0
+SPAN_CODES = (0, 15, 16, 31)
+SPAN_RAMP, SPAN_LEVELS = 90e-9, (-3.0, 6.0)
+SPAN_STARTS = {15: 50e-9, 16: 330e-9, 31: 610e-9}
 
 # Evaluation run: input levels in LSB, and every comparator of the deck
 LEVELS = (-6.5, 9.5)
@@ -55,11 +58,39 @@ def read(folder):
     return time, level, core, trim
 
 
-def fold(time, level, current):
-    """The core's differential current against the input, the mean of the rising and falling ramps."""
-    grid = np.linspace(-5.5, 8.5, 561)
-    rising = (time > SETTLE) & (time < SETTLE + RAMP)
-    falling = (time > SETTLE + RAMP) & (time < SETTLE + 2 * RAMP)
+def direct_trips(folder, time, level, core, trim):
+    """Per slice, the trip in LSB at each of SPAN_CODES, each read on its own ramp.
+
+    The ramp at code 0 is the first part of read()'s record, and the ramps
+    at codes 15, 16 and 31 follow each other in spans.txt.
+    """
+    spans = load(folder / "spans.txt")
+    last = max(SPAN_STARTS.values()) + 2 * SPAN_RAMP
+    if spans[-1, 0] < last * (1 - 1e-9):
+        raise ValueError(f"the span run ended at {spans[-1, 0] * 1e9:.1f} ns, before its last ramp")
+    ramps = {0: (time, level, {k: core[k] + trim[k] for k in SLICES}, SETTLE, RAMP, (-6.0, 9.0))}
+    into = {k: -(spans[:, 4 + 4 * n] - spans[:, 5 + 4 * n]) for n, k in enumerate(SLICES)}
+    for code, start in SPAN_STARTS.items():
+        ramps[code] = (spans[:, 0], spans[:, 1] / LSB, into, start, SPAN_RAMP, SPAN_LEVELS)
+    trips = {k: {} for k in SLICES}
+    for code, (ramp_time, ramp_level, total, start, ramp, levels) in ramps.items():
+        for k in SLICES:
+            grid, current = fold(ramp_time, ramp_level, total[k], start, ramp, levels)
+            trips[k][code] = trip(grid, current, 0.0, TARGETS[k], f"slice {k}, ramp at code {code}")
+    return trips
+
+
+def span(trips):
+    """Smaller distance from the untrimmed trip, the mean of codes 15 and 16, to an end code's trip."""
+    centre = (trips[15] + trips[16]) / 2
+    return min(abs(trips[0] - centre), abs(trips[31] - centre))
+
+
+def fold(time, level, current, start=SETTLE, ramp=RAMP, levels=(-6.0, 9.0)):
+    """A differential current against the input, the mean of the rising and falling ramps."""
+    grid = np.linspace(levels[0] + 0.5, levels[1] - 0.5, round((levels[1] - levels[0] - 1) / 0.025) + 1)
+    rising = (time > start) & (time < start + ramp)
+    falling = (time > start + ramp) & (time < start + 2 * ramp)
     up = np.interp(grid, level[rising], current[rising])
     down = np.interp(grid, level[falling][::-1], current[falling][::-1])
     return grid, (up + down) / 2
@@ -115,17 +146,22 @@ def main():
     time, level, core, trim = read(folder)
     settled = CODES_START + (np.arange(CODES) + 0.9) * HOLD
 
+    # The span comes from trips read directly on the ramps at codes 0, 15,
+    # 16 and 31, the step from the code-0 fold with each code's DAC current
+    # added.
+    direct = direct_trips(folder, time, level, core, trim)
     spans, steps = {}, {}
     for k in SLICES:
+        spans[k] = span(direct[k])
+        for code in SPAN_CODES:
+            print(f"trip_slice{k}_code{code}_lsb = {direct[k][code]:.4f}")
         grid, current = fold(time, level, core[k])
         offsets = np.interp(settled, time, trim[k])
         trips = np.array([trip(grid, current, offset, TARGETS[k], f"slice {k} at code {n}") for n, offset in enumerate(offsets)])
-        centre = (trips[15] + trips[16]) / 2
-        spans[k] = min(abs(trips[0] - centre), abs(trips[-1] - centre))
         steps[k] = float(np.max(np.abs(np.diff(trips))))
         print(f"span_slice{k}_lsb = {spans[k]:.4f}")
         print(f"step_max_slice{k}_lsb = {steps[k]:.4f}")
-        print(f"step_mean_slice{k}_lsb = {abs(trips[-1] - trips[0]) / (CODES - 1):.4f}")
+        print(f"step_mean_slice{k}_lsb = {abs(direct[k][31] - direct[k][0]) / (CODES - 1):.4f}")
         if k == 0:
             slope = np.gradient(current, grid)[np.argmin(np.abs(grid - TARGETS[k]))]
             swing = (current.max() - current.min()) / 2

@@ -89,3 +89,57 @@ def test_trim_reports_a_lost_crossing(tmp_path):
     grid, current = trim_post.fold(time, level, core[0])
     with pytest.raises(ValueError):
         trim_post.trip(grid, current, 31 * 2 * 3e-6, trim_post.TARGETS[0], "slice 0")
+
+
+def write_span_ramps(folder, unit, droop):
+    """Ramps at codes 15, 16 and 31 on a linear fold of 7 uA/LSB, falling at
+    slice 13 as on the chip, where the DAC current falls by droop per LSB of
+    input, so that adding the current read at -6 LSB to the code-0 fold
+    misplaces each trip."""
+    low, high = trim_post.SPAN_LEVELS
+    starts = sorted(trim_post.SPAN_STARTS.items(), key=lambda item: item[1])
+    time = np.linspace(0, starts[-1][1] + 2 * trim_post.SPAN_RAMP, 8001)
+    level = np.full(time.shape, low)
+    code = np.full(time.shape, starts[0][0])
+    for number, start in starts:
+        position = (time - start) / trim_post.SPAN_RAMP
+        inside = (position > 0) & (position <= 2)
+        level = np.where(inside, np.where(position <= 1, low + (high - low) * position, high - (high - low) * (position - 1)), level)
+        code = np.where(time > start - 100e-9, number, code)
+    columns = [time, level * LSB]
+    for k in trim_post.SLICES:
+        core = 7e-6 * (level - trim_post.TARGETS[k]) * (-1 if k == 13 else 1)
+        dac = (2 * code - 31) * unit * (1 - droop * (level + 6))
+        core_p, core_n = -core / 2, core / 2
+        columns += [core_p, core_n, core_p - dac / 2, core_n + dac / 2]
+    np.savetxt(folder / "spans.txt", np.stack(columns, axis=1), header="time vd currents", comments="")
+
+
+def test_trim_span_is_read_from_the_ramps_at_each_code(tmp_path):
+    unit, droop = 0.7e-6, 0.02
+    write_trim(tmp_path, unit)
+    write_span_ramps(tmp_path, unit, droop)
+    time, level, core, trim = trim_post.read(tmp_path)
+    trips = trim_post.direct_trips(tmp_path, time, level, core, trim)
+
+    # 7e-6 * (x - target) + (2 * code - 31) * unit * (1 - droop * (x + 6)) = 0
+    def expected(code):
+        a = (2 * code - 31) * unit
+        return (7e-6 * trim_post.TARGETS[0] - a * (1 - 6 * droop)) / (7e-6 - a * droop)
+
+    for code in (15, 16, 31):
+        assert trips[0][code] == pytest.approx(expected(code), abs=2e-3)
+    assert trips[0][0] == pytest.approx(trim_post.TARGETS[0] + 31 * unit / 7e-6, abs=2e-3)
+    centre = (expected(15) + expected(16)) / 2
+    assert trim_post.span(trips[0]) == pytest.approx(min(abs(trips[0][0] - centre), abs(expected(31) - centre)), abs=2e-3)
+    assert trim_post.span(trips[0]) < 31 * unit / 7e-6 - 0.1
+
+
+def test_trim_fails_on_a_short_span_run(tmp_path):
+    write_trim(tmp_path, 0.7e-6)
+    write_span_ramps(tmp_path, 0.7e-6, 0.0)
+    data = np.loadtxt(tmp_path / "spans.txt", skiprows=1)
+    np.savetxt(tmp_path / "spans.txt", data[: len(data) * 3 // 4], header="time vd currents", comments="")
+    time, level, core, trim = trim_post.read(tmp_path)
+    with pytest.raises(ValueError):
+        trim_post.direct_trips(tmp_path, time, level, core, trim)

@@ -48,6 +48,7 @@ def save(figure, name):
 def trim_curve(run, where):
     folder = run_folder(run, "trim", where)
     time, level, core, trim = trim_post.read(folder)
+    direct = trim_post.direct_trips(folder, time, level, core, trim)
     settled = trim_post.CODES_START + (np.arange(trim_post.CODES) + 0.9) * trim_post.HOLD
     figure, axes = plt.subplots(figsize=SIZE)
     for k in trim_post.SLICES:
@@ -55,8 +56,12 @@ def trim_curve(run, where):
         offsets = np.interp(settled, time, trim[k])
         trips = np.array([trim_post.trip(grid, current, offset, trim_post.TARGETS[k], f"slice {k}")
                           for offset in offsets])
-        centre = (trips[15] + trips[16]) / 2
-        axes.plot(np.arange(trim_post.CODES), trips - centre, marker=".", label=f"slice {k}")
+        centre = (direct[k][15] + direct[k][16]) / 2
+        line, = axes.plot(np.arange(trim_post.CODES), trips - centre, marker=".", label=f"slice {k}")
+        codes = list(trim_post.SPAN_CODES)
+        axes.plot(codes, [direct[k][code] - centre for code in codes], linestyle="none", marker="o",
+                  markerfacecolor="none", color=line.get_color())
+    axes.plot([], [], linestyle="none", marker="o", markerfacecolor="none", color="grey", label="own ramp")
     axes.set_xlabel("trim code")
     axes.set_ylabel("trip level shift (LSB)")
     axes.set_title(f"Trim DAC, {where.replace('_', ' ')}, schematic front end, extracted core", fontsize=9)
