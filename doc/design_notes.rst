@@ -581,6 +581,194 @@ crossing, so that the end codes trip further out on the flattening fold.
 That sample would miss the step row, which keeps a margin of only about
 1 % at the corners. signoff/pending lists it as trim_step_mismatch.
 
+Until commit 1f5af77 the trim bench read the span by superposition. It
+took the fold once, from the ramp at code 0, and placed the trip of every
+other code by adding the DAC current that the code run reads with the
+input held at -6 LSB. The slice's current at a code is not that sum, and
+the gap grows with the code, so the centre of the trim range sat 0.04 LSB
+off and the bench read 3.027 LSB where slice 0 spans 2.986 LSB. The bench
+now runs ramps at codes 15, 16 and 31 as well, and reads the span from the
+trips at codes 0, 15, 16 and 31. The step is still read by superposition.
+The table below gives the direct figures on the netlist of 1f5af77
+(`signoff sim signoff/gibfold.toml trim --corner tt,ss_cold,ff_hot`), with
+the MSB path's tail current that the bench prints. These runs took each
+code's ramp from its own operating point. The bench as committed runs the
+three ramps in one transient to save two operating points, and on the same
+netlist it gave 2.988 LSB at ss_cold and -40 C. On the netlist of
+attempt 9 below the two forms agreed within 0.0014 LSB in every trip of
+the nine runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Tail (uA)
+     - Span, slices 0, 2, 13 (LSB)
+     - Largest step, slices 0, 2, 13 (LSB)
+   * - tt
+     - -40 C
+     - 217.5
+     - 3.054, 3.136, 3.139
+     - 0.245, 0.261, 0.265
+   * - tt
+     - 27 C
+     - 129.9
+     - 3.214, 3.267, 3.272
+     - 0.263, 0.268, 0.278
+   * - tt
+     - 85 C
+     - 87.3
+     - 3.317, 3.363, 3.354
+     - 0.280, 0.276, 0.294
+   * - ss_cold
+     - -40 C
+     - 220.1
+     - 2.986, 3.081, 3.073
+     - 0.245, 0.261, 0.269
+   * - ss_cold
+     - 27 C
+     - 132.9
+     - 3.156, 3.225, 3.219
+     - 0.260, 0.266, 0.277
+   * - ss_cold
+     - 85 C
+     - 89.7
+     - 3.257, 3.322, 3.300
+     - 0.272, 0.273, 0.290
+   * - ff_hot
+     - -40 C
+     - 210.5
+     - 3.118, 3.181, 3.193
+     - 0.251, 0.262, 0.268
+   * - ff_hot
+     - 27 C
+     - 124.5
+     - 3.285, 3.317, 3.333
+     - 0.270, 0.272, 0.283
+   * - ff_hot
+     - 85 C
+     - 83.3
+     - 3.398, 3.423, 3.421
+     - 0.288, 0.279, 0.298
+
+Slice 0 misses the span row at ss_cold and -40 C. The span rises by about
+11 % from -40 to 85 C at each corner and by about 4 % from ss to ff at
+each temperature, while the ratio of the largest step to the least span
+within one run stays near 0.088. Over the nine runs that ratio is 0.0998,
+so no scale factor meets both rows with margin. The trim DAC's full scale
+holds within 2.5 % of a fixed fraction of the tail. The fold's slope at
+slice 0's crossing, against the tail, falls by 6 % from ss_cold at -40 C
+to ff_hot at 85 C, where the fold range has widened from 5.58 to
+5.88 LSB. The span therefore follows the slope, and the unit current must
+fall against the tail when hot and at ff.
+
+Attempt 7. A constant-gm share taken out of MP22 (MP27, gate on VP,
+drain on PT). The constant-gm current rises against the tail when hot and
+at ff, so the share takes more of MN28's current where the span is wide.
+Operating points at the nine corners and temperatures (a scratch copy of
+the bias bench), with the spans above scaled by the share, predicted a
+ratio of 0.092 for MP27 at W = 1, L = 2 (1.3 uA at tt). The start-up bench
+then missed at ss_cold, 85 C and the 10 ns ramp. The trim unit settled
+1,016 ns after the ramp (964 ns before), because each VBT line slews on
+its own current, which the share had reduced. A save of the line's nodes
+showed MP22 and MP24 within 4 % of their final currents once MN28 was
+within 2 %, at 800 ns, while the DAC unit on VBT1 reached 96 % only at
+1,000 ns. The trim bench was not run.
+
+Attempt 8. The whole line at twice its current: MN28 two folder tail
+fingers (W = 20), MN28A and MN28B at W = 12, MP22 to MP25 and their
+cascodes twice as wide, 32 diode units on each VBT line, MP27 at W = 2.4
+(2.3 uA at tt), and the VBT lines 6 % wider again. The trim unit then
+settled 869 ns after the 10 ns ramp at ss_cold and 85 C. The trim bench
+gave a least span of 3.124 LSB (ff_hot, 85 C), a largest step of
+0.2978 LSB (slice 13, ss_cold, -40 C) and a headroom margin of 50.0 mV
+(ss_cold, -40 C). Both trim rows were met, but the share over-corrected,
+and the step margin was 0.7 %. Comparing the 27 slice runs with those
+before gave each slice's span as about the 1.3rd power of its unit current
+and its largest step as about the square.
+
+Attempt 9. MP27 at W = 1.6 (1.7 uA at tt) and the VBT lines 1.8 % narrower
+than in attempt 8, chosen from those exponents, run by run and slice by
+slice. The trim bench gave the figures below, and slice 0 still has the
+least span and slice 13 the largest step in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Least span (LSB)
+     - Largest step (LSB)
+     - Headroom margin (mV)
+   * - tt
+     - -40 C
+     - 3.150
+     - 0.279
+     - 76.5
+   * - tt
+     - 27 C
+     - 3.234
+     - 0.281
+     - 99.3
+   * - tt
+     - 85 C
+     - 3.222
+     - 0.279
+     - 118.1
+   * - ss_cold
+     - -40 C
+     - 3.111
+     - 0.287
+     - 50.3
+   * - ss_cold
+     - 27 C
+     - 3.228
+     - 0.288
+     - 89.0
+   * - ss_cold
+     - 85 C
+     - 3.238
+     - 0.287
+     - 108.7
+   * - ff_hot
+     - -40 C
+     - 3.174
+     - 0.275
+     - 90.1
+   * - ff_hot
+     - 27 C
+     - 3.234
+     - 0.275
+     - 112.4
+   * - ff_hot
+     - 85 C
+     - 3.188
+     - 0.270
+     - 130.7
+
+The span now varies by 4 % over the corners and temperatures (14 %
+before), and the ratio of the largest step to the least span is 0.093.
+Both trim rows hold by about 4 %. The headroom row's least margin, the
+division units' at ss_cold and -40 C, fell from 50.9 to 50.3 mV because
+the DAC at code 0 carries 3.3 % more current there. On the same netlist
+the start-up bench's worst case was 883.9 ns (ss_cold, 85 C, 10 us ramp),
+the phase margins were 80.1 deg (servo) and 64.6 deg (reference loop) or
+more, and the input noise was 0.049 LSB or less. The ten-sample bias
+spreads at tt moved to 2.83 % (folder tail), 2.36 % (preamp tail) and
+2.19 % (trim line), against 2.30, 1.83 and 2.76 % before. The folder tail
+and the servo are unchanged, so that move is a new draw, with the devices
+added before the tail in the netlist. The trim line's spread fell, as
+MN28, MP22 and MP23 now have twice their area, though its draw moved too.
+The line draws about 0.1 mW more at tt.
+
+The trim bench with ten fixed-seed mismatch samples at tt and 27 C
+(`signoff sim signoff/gibfold.toml trim --corner tt --samples 10 --at
+temp=27`) gave a least span of 3.159 to 3.274 LSB and a largest step of
+0.265 to 0.3007 LSB. Sample 5 misses the step row at slice 13, against
+0.3077 LSB on the earlier line, so trim_step_mismatch stays in
+signoff/pending.
+
 2.2 Bias matching
 -----------------
 
