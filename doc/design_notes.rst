@@ -747,27 +747,107 @@ least span and slice 13 the largest step in every run.
      - 0.270
      - 130.7
 
-The span now varies by 4 % over the corners and temperatures (14 %
-before), and the ratio of the largest step to the least span is 0.093.
-Both trim rows hold by about 4 %. The headroom row's least margin, the
-division units' at ss_cold and -40 C, fell from 50.9 to 50.3 mV because
-the DAC at code 0 carries 3.3 % more current there. On the same netlist
-the start-up bench's worst case was 883.9 ns (ss_cold, 85 C, 10 us ramp),
-the phase margins were 80.1 deg (servo) and 64.6 deg (reference loop) or
-more, and the input noise was 0.049 LSB or less. The ten-sample bias
-spreads at tt moved to 2.83 % (folder tail), 2.36 % (preamp tail) and
-2.19 % (trim line), against 2.30, 1.83 and 2.76 % before. The folder tail
-and the servo are unchanged, so that move is a new draw, with the devices
-added before the tail in the netlist. The trim line's spread fell, as
-MN28, MP22 and MP23 now have twice their area, though its draw moved too.
-The line draws about 0.1 mW more at tt.
+On attempt 9 the span varied by 4 % over the corners and temperatures
+(14 % before), the ratio of the largest step to the least span was 0.093,
+and both trim rows held by about 4 %. The headroom row's least margin, the
+division units' at ss_cold and -40 C, fell from 50.9 to 50.3 mV because the
+DAC at code 0 carries 3.3 % more current there. On the same netlist the
+start-up bench's worst case was 883.9 ns (ss_cold, 85 C, 10 us ramp), the
+phase margins were 80.1 deg (servo) and 64.6 deg (reference loop) or more,
+and the input noise was 0.049 LSB or less. The line drew about 0.1 mW more
+at tt. With ten mismatch samples at tt and 27 C the largest step was
+0.265 to 0.3007 LSB.
 
-The trim bench with ten fixed-seed mismatch samples at tt and 27 C
+The .ci/run of commit 21a8612, which holds attempt 9, failed two rows on
+their fixed-seed samples: coarse_fine_skew read 0.434 ns at ff_hot
+sample 2 (0.382 ns at sample 1, limit 0.4 ns) and model_trim_residual
+0.4186 LSB at ff_hot sample 1 (limit 0.4 LSB). The model bench at ff_hot
+without mismatch gave the same skew (0.3214 ns) and the same crossing
+errors (0.2187 LSB at most) on the netlists of 1f5af77 and 21a8612, so the
+circuit did not move either row. The 49 devices added to the bias cell
+shift the mismatch draw of every device after them in the netlist, so
+each sample is another die. The ten-sample bias spreads at tt moved in the
+same way, to 2.83 % (folder tail) and 2.36 % (preamp tail) from 2.30 and
+1.83 %, although neither bias changed. On the new dies the skew at ff_hot
+sits 61 and 113 ps above its value without mismatch, and at sample 1
+comparator 11's four crossings spread over 0.53 LSB, which one trim code
+cannot take out. Both rows therefore hold only on the draw of
+the current netlist, and signoff/pending lists that as draw_margin.
+Attempt 9 was not kept.
+
+Attempt 10. The line of 1f5af77 with VBT0 (MP23 and MP23C) 1.2 % wider
+and VBT1 (MP24 and MP24C) 1 % narrower, so that slices 0 and 13 share
+the least span. Only widths change, so every mismatch draw stays as it
+was, which the bias bench confirms (2.299, 1.833 and 2.759 % at tt, as in
+the CI run of c10bcfd). The trim bench gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Least span (LSB)
+     - Largest step (LSB)
+     - Headroom margin (mV)
+   * - tt
+     - -40 C
+     - 3.099
+     - 0.261
+     - 76.5
+   * - tt
+     - 27 C
+     - 3.233
+     - 0.273
+     - 99.3
+   * - tt
+     - 85 C
+     - 3.314
+     - 0.288
+     - 118.1
+   * - ss_cold
+     - -40 C
+     - 3.031
+     - 0.262
+     - 50.7
+   * - ss_cold
+     - 27 C
+     - 3.181
+     - 0.272
+     - 89.0
+   * - ss_cold
+     - 85 C
+     - 3.260
+     - 0.283
+     - 108.7
+   * - ff_hot
+     - -40 C
+     - 3.152
+     - 0.262
+     - 90.1
+   * - ff_hot
+     - 27 C
+     - 3.293
+     - 0.278
+     - 112.4
+   * - ff_hot
+     - 85 C
+     - 3.380
+     - 0.294
+     - 130.7
+
+Both rows hold, the span by 1.0 % (slice 0, ss_cold, -40 C) and the step
+by 2.0 % (slice 0, ff_hot, 85 C). The ratio of the largest step to the
+least span is 0.097, so the two margins can only be traded against each
+other. The start-up bench at ss_cold gave 966.5 ns
+at 85 C after the 10 ns ramp (964.3 ns before), because VBT1 now slews on
+1 % less current. With ten mismatch samples at tt and 27 C
 (`signoff sim signoff/gibfold.toml trim --corner tt --samples 10 --at
-temp=27`) gave a least span of 3.159 to 3.274 LSB and a largest step of
-0.265 to 0.3007 LSB. Sample 5 misses the step row at slice 13, against
-0.3077 LSB on the earlier line, so trim_step_mismatch stays in
-signoff/pending.
+temp=27`) the least span was 3.031 to 3.260 LSB and the largest step
+0.265 to 0.3167 LSB. Sample 4 misses the step row at slice 0, as it did
+with 0.3077 LSB at commit 44cb396, now 2.9 % further out because VBT0
+carries 1.2 % more current, so trim_step_mismatch stays in signoff/pending. The constant-gm
+share of attempt 9 is the better line, and it waits until the skew and
+the crossing spread have margin on other draws.
 
 2.2 Bias matching
 -----------------
