@@ -97,7 +97,7 @@ its sign-off combine them as listed in section 4.
 4. Performance
 ==============
 
-The figures below come from one `.ci/run` of commit c10bcfd in a clean
+The figures below come from one `.ci/run` of commit a8de94d in a clean
 clone (`signoff run signoff/gibfold.toml`), read from its spec/values.csv
 by doc/plots/results_table.py. The core (folders and division array) is
 the extraction of its layout in every bench that holds it, and the other
@@ -130,13 +130,13 @@ The rows of the converter on transistors are listed below.
      - schematic, extracted core
    * - trim_span
      - >= 3 LSB
-     - 3.027 to 3.406 LSB
+     - 3.031 to 3.38 LSB
      - 9
      - tt, ss_cold, ff_hot
      - schematic, extracted core
    * - trim_step
      - <= 0.3 LSB
-     - 0.2653 to 0.2979 LSB
+     - 0.2606 to 0.294 LSB
      - 9
      - tt, ss_cold, ff_hot
      - schematic, extracted core
@@ -166,7 +166,7 @@ The rows of the converter on transistors are listed below.
      - schematic, extracted core
    * - coarse_fine_skew
      - >= -0.4 and <= 0.4 ns
-     - 0.278 to 0.354 ns
+     - 0.278 to 0.355 ns
      - 6
      - tt, ss_cold, ff_hot
      - schematic, extracted core
@@ -185,11 +185,19 @@ The rows of the converter on transistors are listed below.
 
 ngspice's devices are silent in a transient, so each SNDR holds a noise
 estimate from .noise (input_noise), added as power. The noiseless SNDR of
-the same runs was 34.69 to 35.88 dB. The trim rows hold at every corner
-and temperature by about 1 %, the least span at ss_cold and -40 C and the
-largest step at ff_hot and 85 C, because the trim line holds its unit
-current at a fixed fraction of a folder tail (within 0.8 % over the
-corners and temperatures).
+the same runs was 34.69 to 35.88 dB.
+
+The trim span is the smaller distance from the untrimmed trip (the mean of
+codes 15 and 16) to the trip at code 0 or 31, each trip read on its own
+ramp with CLK held low. The step is read from the code-0 ramp with each
+code's DAC current added. The least span is 3.031 LSB (slice 0, ss_cold,
+-40 C) and the largest step 0.294 LSB (slice 0, ff_hot, 85 C), so both
+rows hold with margins of 1 to 2 %. The trim line holds its unit current
+at a fixed fraction of a folder tail (within 0.8 % over the corners and
+temperatures), while the fold's slope at the crossings falls against the
+tail when hot and at ff. The span therefore grows by about 9 % from -40 to
+85 C, and a wider span at the cold corner would take a larger step at the
+hot one.
 
 4.2 Bias, loops and headroom
 ----------------------------
@@ -214,7 +222,7 @@ listed below.
      - schematic, extracted core
    * - startup
      - >= 0 and <= 1000 ns
-     - 533 to 964.3 ns
+     - 533.4 to 966.5 ns
      - 12
      - tt, ss_cold, ff_hot
      - schematic, extracted core
@@ -226,7 +234,7 @@ listed below.
      - schematic, extracted core
    * - headroom_margin
      - >= 50 mV
-     - 50.9 to 130.7 mV
+     - 50.7 to 130.7 mV
      - 9
      - tt, ss_cold, ff_hot
      - schematic, extracted core
@@ -268,7 +276,7 @@ listed below.
      - schematic, extracted core
    * - bias_spread_trim_line
      - sigma/mean <= 0.03
-     - 0.02757
+     - 0.02759
      - 1
      - tt
      - schematic, extracted core
@@ -278,7 +286,7 @@ path's tail, which has the core tails' size and gate, over ten fixed-seed
 samples. An operating-point sensitivity estimate from the kit's matching
 constants puts its sigma near 3.9 %, above the ten samples' 2.3 %, so the
 spread of a given die can exceed the row's 3 %. The start-up row's worst
-case is 964.3 ns at ss_cold and 85 C after the 10 ns supply ramp.
+case is 966.5 ns at ss_cold and 85 C after the 10 ns supply ramp.
 
 4.3 Model and logic
 -------------------
@@ -299,7 +307,7 @@ below.
      - Source
    * - model_dnl
      - <= 0.5 LSB
-     - 0.242 to 0.3318 LSB
+     - 0.2457 to 0.3431 LSB
      - 6
      - tt, ss_cold, ff_hot
      - model
@@ -317,13 +325,13 @@ below.
      - model
    * - model_trim_residual
      - <= 0.4 LSB
-     - 0.2832 to 0.3201 LSB
+     - 0.2938 to 0.3227 LSB
      - 6
      - tt, ss_cold, ff_hot
      - model
    * - model_nyquist_stretch
      - >= 30 dB (stretch)
-     - 25.59 to 27.23 dB
+     - 25.61 to 27.22 dB
      - 6
      - tt, ss_cold, ff_hot
      - model
@@ -386,46 +394,48 @@ below, from the adc bench (transistors) and the model bench.
    * - tt
      - 1
      - 1.654 LSB
-     - 0.275 LSB
-     - 1.658 LSB
-     - 0.294 LSB
+     - 0.274 LSB
+     - 1.649 LSB
+     - 0.295 LSB
    * - tt
      - 2
-     - 1.583 LSB
+     - 1.580 LSB
      - 0.298 LSB
-     - 1.524 LSB
+     - 1.523 LSB
      - 0.313 LSB
    * - ss_cold
      - 1
-     - 1.759 LSB
-     - 0.286 LSB
-     - 1.804 LSB
-     - 0.283 LSB
+     - 1.796 LSB
+     - 0.287 LSB
+     - 1.799 LSB
+     - 0.294 LSB
    * - ss_cold
      - 2
-     - 1.589 LSB
-     - 0.309 LSB
-     - 1.522 LSB
-     - 0.313 LSB
+     - 1.586 LSB
+     - 0.308 LSB
+     - 1.521 LSB
+     - 0.323 LSB
    * - ff_hot
      - 1
      - 1.600 LSB
-     - 0.311 LSB
-     - 1.621 LSB
-     - 0.320 LSB
+     - 0.299 LSB
+     - 1.607 LSB
+     - 0.315 LSB
    * - ff_hot
      - 2
-     - 1.646 LSB
-     - 0.265 LSB
-     - 1.542 LSB
-     - 0.312 LSB
+     - 1.643 LSB
+     - 0.289 LSB
+     - 1.541 LSB
+     - 0.300 LSB
 
 The transistors' trimmed figure is predicted by the adc bench from the
 measured currents and offsets with the fitted codes, and the model's is
 the figure of the row model_trim_residual (at most 0.4 LSB).
 
 The trim curve below shows the trip level of slices 0, 2 and 13 against
-the code, from the trim bench at tt and 27 C.
+the code, from the trim bench at tt and 27 C. The dots place each code's
+trip by adding its DAC current to the code-0 fold, and the rings are the
+trips read on their own ramps at codes 0, 15, 16 and 31.
 
 .. image:: trim_curve.png
 

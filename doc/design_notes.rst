@@ -653,8 +653,8 @@ the nine runs.
      - 0.288, 0.279, 0.298
 
 Slice 0 misses the span row at ss_cold and -40 C. The span rises by about
-11 % from -40 to 85 C at each corner and by about 4 % from ss to ff at
-each temperature, while the ratio of the largest step to the least span
+9 % from -40 to 85 C at each corner and by about 4 % from ss to ff at each
+temperature, while the ratio of the largest step to the least span
 within one run stays near 0.088. Over the nine runs that ratio is 0.0998,
 so no scale factor meets both rows with margin. The trim DAC's full scale
 holds within 2.5 % of a fixed fraction of the tail. The fold's slope at
@@ -838,9 +838,10 @@ the CI run of c10bcfd). The trim bench gave the figures below.
 Both rows hold, the span by 1.0 % (slice 0, ss_cold, -40 C) and the step
 by 2.0 % (slice 0, ff_hot, 85 C). The ratio of the largest step to the
 least span is 0.097, so the two margins can only be traded against each
-other. The start-up bench at ss_cold gave 966.5 ns
-at 85 C after the 10 ns ramp (964.3 ns before), because VBT1 now slews on
-1 % less current. With ten mismatch samples at tt and 27 C
+other. The .ci/run of commit a8de94d gave the same trim figures and ended
+in SIGNOFF PASS on both configurations. The start-up bench at ss_cold gave
+966.5 ns at 85 C after the 10 ns ramp (964.3 ns before), because VBT1 now
+slews on 1 % less current. With ten mismatch samples at tt and 27 C
 (`signoff sim signoff/gibfold.toml trim --corner tt --samples 10 --at
 temp=27`) the least span was 3.031 to 3.260 LSB and the largest step
 0.265 to 0.3167 LSB. Sample 4 misses the step row at slice 0, as it did
@@ -1384,7 +1385,69 @@ The sine cycle keeps about 113 time points with the encoder against about
 
 The table below gives each bench's minutes a run at ss_cold (at tt for the
 benches that run only there) and its CPU minutes over all runs, in the CI
-run of commit c10bcfd in a clean clone, with every run of the sign-off
+run of commit a8de94d in a clean clone, with every run of the sign-off
+going at once on the eight cores, measured as for the earlier run below.
+The whole .ci/run took 23 minutes, with 141 CPU-minutes of user and
+system time, and the spec check 919 s. This machine ran the adc bench in
+10.8 to 12.9 CPU-minutes against 27.8 to 31.2 in the run of c10bcfd, so
+the fall is the machine's. The trim bench's ramps at codes 15, 16 and 31
+add about 8 s of CPU a run (149.6 against 141.3 s for the bench of
+1f5af77, at ss_cold and -40 C, two runs side by side on this machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes a run
+     - CPU minutes
+   * - adc
+     - 6
+     - 10.9 and 12.9 (ss_cold)
+     - 69.6
+   * - trim
+     - 9
+     - 1.4 to 1.9 (ss_cold)
+     - 14.2
+   * - model
+     - 6
+     - 2.8 and 3.1 (ss_cold)
+     - 14.4
+   * - startup
+     - 12
+     - 0.4 to 0.7 (ss_cold)
+     - 6.6
+   * - zc
+     - 8
+     - 0.7 to 0.9 (tt)
+     - 6.3
+   * - stability
+     - 9
+     - 0.2 to 0.5 (ss_cold)
+     - 2.9
+   * - agreement
+     - 1
+     - 1.9 (tt)
+     - 1.9
+   * - flow (two threads, wall time)
+     - 1
+     - 1.5 (tt)
+     - 1.5
+   * - noise
+     - 3
+     - 0.6 (ss_cold)
+     - 1.1
+   * - bias
+     - 10
+     - 0.1 to 0.2 (tt)
+     - 1.1
+   * - encoder
+     - 1
+     - 0.0 (tt)
+     - 0
+
+The next table gives the same for the CI run of commit c10bcfd in a clean
+clone, on a slower machine, with every run of the sign-off
 going at once on the eight cores. Each ngspice run is one thread, so its
 wall time is taken as its CPU time, from its run folder's file times. The
 adc, model and agreement benches print their own CPU minutes, and the flow

@@ -34,7 +34,7 @@ CLK ──> clock driver ──> 18 comparators, encoder
 
 ## Results
 
-The figures below come from one `.ci/run` of commit c10bcfd in a clean
+The figures below come from one `.ci/run` of commit a8de94d in a clean
 clone, generated from its
 `build/signoff/gibfold/spec/values.csv` by `doc/plots/results_table.py
 --markdown`. The core (folders and division array) is the extraction of
@@ -48,28 +48,28 @@ more detail.
 | Row | Limit | Figure | Runs | Corners | Source |
 |---|---|---|---|---|---|
 | zero_crossing | <= 0.6 LSB | 0.2426 to 0.3601 LSB | 8 | tt | schematic, extracted core |
-| trim_span | >= 3 LSB | 3.027 to 3.406 LSB | 9 | tt, ss_cold, ff_hot | schematic, extracted core |
-| trim_step | <= 0.3 LSB | 0.2653 to 0.2979 LSB | 9 | tt, ss_cold, ff_hot | schematic, extracted core |
+| trim_span | >= 3 LSB | 3.031 to 3.38 LSB | 9 | tt, ss_cold, ff_hot | schematic, extracted core |
+| trim_step | <= 0.3 LSB | 0.2606 to 0.294 LSB | 9 | tt, ss_cold, ff_hot | schematic, extracted core |
 | function_typical | >= 29 dB | 34.64 to 34.98 dB | 2 | tt | schematic, extracted core |
 | sndr | >= 29 dB | 34.64 to 35.85 dB | 6 | tt, ss_cold, ff_hot | schematic, extracted core |
 | power | <= 24 mW | 16.81 to 18.1 mW | 2 | tt | schematic, extracted core |
 | sndr_typical_stretch | >= 33 dB (stretch) | 34.64 to 34.98 dB | 2 | tt | schematic, extracted core |
 | stability | >= 60 deg | 80.14 to 89.05 deg | 3 | tt, ss_cold, ff_hot | schematic, extracted core |
-| startup | >= 0 and <= 1000 ns | 533 to 964.3 ns | 12 | tt, ss_cold, ff_hot | schematic, extracted core |
-| model_dnl | <= 0.5 LSB | 0.242 to 0.3318 LSB | 6 | tt, ss_cold, ff_hot | model |
+| startup | >= 0 and <= 1000 ns | 533.4 to 966.5 ns | 12 | tt, ss_cold, ff_hot | schematic, extracted core |
+| model_dnl | <= 0.5 LSB | 0.2457 to 0.3431 LSB | 6 | tt, ss_cold, ff_hot | model |
 | model_missing_codes | <= 0 | 0 | 6 | tt, ss_cold, ff_hot | model |
 | model_monotonic | <= 0 | 0 | 6 | tt, ss_cold, ff_hot | model |
-| model_trim_residual | <= 0.4 LSB | 0.2832 to 0.3201 LSB | 6 | tt, ss_cold, ff_hot | model |
-| model_nyquist_stretch | >= 30 dB (stretch) | 25.59 to 27.23 dB | 6 | tt, ss_cold, ff_hot | model |
+| model_trim_residual | <= 0.4 LSB | 0.2938 to 0.3227 LSB | 6 | tt, ss_cold, ff_hot | model |
+| model_nyquist_stretch | >= 30 dB (stretch) | 25.61 to 27.22 dB | 6 | tt, ss_cold, ff_hot | model |
 | model_agreement | <= 0.25 LSB | 0.0033 LSB | 1 | tt | schematic, extracted core |
 | encoder_bench | <= 0 | 0 | 1 | tt | logic |
 | encoder_reset | <= 0 | 0 | 1 | tt | logic |
 | encoder_slack | >= 0 ns | 0.284 ns | 1 | tt | logic |
 | encoder_route | <= 0 | 0 | 1 | tt | logic |
 | startup_late_references | >= 10 uA | 21.2 to 56.61 uA | 12 | tt, ss_cold, ff_hot | schematic, extracted core |
-| coarse_fine_skew | >= -0.4 and <= 0.4 ns | 0.278 to 0.354 ns | 6 | tt, ss_cold, ff_hot | schematic, extracted core |
+| coarse_fine_skew | >= -0.4 and <= 0.4 ns | 0.278 to 0.355 ns | 6 | tt, ss_cold, ff_hot | schematic, extracted core |
 | trim_search_coverage | >= 63 | 65 | 6 | tt, ss_cold, ff_hot | schematic, extracted core |
-| headroom_margin | >= 50 mV | 50.9 to 130.7 mV | 9 | tt, ss_cold, ff_hot | schematic, extracted core |
+| headroom_margin | >= 50 mV | 50.7 to 130.7 mV | 9 | tt, ss_cold, ff_hot | schematic, extracted core |
 | reference_stability | >= 60 deg | 64.55 to 69.34 deg | 3 | tt, ss_cold, ff_hot | schematic, extracted core |
 | stability_temperature | >= 60 deg | 76.22 to 89.31 deg | 6 | tt, ss_cold, ff_hot | schematic, extracted core |
 | reference_stability_temperature | >= 60 deg | 64.55 to 69.34 deg | 6 | tt, ss_cold, ff_hot | schematic, extracted core |
@@ -77,7 +77,7 @@ more detail.
 | input_noise | <= 0.2 LSB | 0.02791 to 0.0487 LSB | 3 | tt, ss_cold, ff_hot | schematic, extracted core |
 | bias_spread_folder_tail | sigma/mean <= 0.03 | 0.02299 | 1 | tt | schematic, extracted core |
 | bias_spread_preamp_tail | sigma/mean <= 0.03 | 0.01833 | 1 | tt | schematic, extracted core |
-| bias_spread_trim_line | sigma/mean <= 0.03 | 0.02757 | 1 | tt | schematic, extracted core |
+| bias_spread_trim_line | sigma/mean <= 0.03 | 0.02759 | 1 | tt | schematic, extracted core |
 
 The drawn core passed its own configuration, `signoff run
 signoff/core.toml`, in the same run: no DRC errors, an LVS match, and a
@@ -90,8 +90,10 @@ units (model_trim_residual), the bubble filter skipping the top comparator
 sample. It does not gate the sign-off. Items still open are listed in
 `signoff/pending`: the folder tail's spread passes on its ten samples
 while a sensitivity estimate puts it near 3.9 %, the trim step is judged
-without mismatch, and the whole CI takes longer than its 45-minute budget
-(the spec check alone took 42 minutes in this run).
+without mismatch, the skew and trim residual rows fail on another
+fixed-seed draw of the same circuit, and the CI's CPU time has not been
+cut (this run took 23 minutes on a machine about 2.5 times faster than
+that of the earlier 58-minute run, judged by the adc bench's CPU minutes).
 
 ## Commands
 
