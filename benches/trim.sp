@@ -169,15 +169,17 @@ wrdata codes.txt v(vd) i(vc0p) i(vc0n) i(vi0p) i(vi0n) i(vc2p) i(vc2n) i(vi2p) i
 * these and the code-0 ramp, because the slice's current at a code is not
 * the code-0 fold plus the DAC current that the code run reads at -6 LSB.
 * Their trips lie within -1.5 and +4.1 LSB, so these ramps run from -3 to
-* +6 LSB at the same rate.
+* +6 LSB at the same rate. The code lines are saved so that the post
+* script can check each ramp's code.
 alter @vdiff[pwl] = [ 0 -0.046875 5e-08 -0.046875 1.4e-07 0.09375 2.3e-07 -0.046875 3.3e-07 -0.046875 4.2e-07 0.09375 5.1e-07 -0.046875 6.1e-07 -0.046875 7e-07 0.09375 7.9e-07 -0.046875 ]
 alter @vcode0[pwl] = [ 0 1 2.3e-07 1 2.301e-07 0 5.1e-07 0 5.101e-07 1 ]
 alter @vcode1[pwl] = [ 0 1 2.3e-07 1 2.301e-07 0 5.1e-07 0 5.101e-07 1 ]
 alter @vcode2[pwl] = [ 0 1 2.3e-07 1 2.301e-07 0 5.1e-07 0 5.101e-07 1 ]
 alter @vcode3[pwl] = [ 0 1 2.3e-07 1 2.301e-07 0 5.1e-07 0 5.101e-07 1 ]
 alter @vcode4[pwl] = [ 0 0 2.3e-07 0 2.301e-07 1 ]
+save code0 code1 code2 code3 code4
 tran 0.5n 7.9e-07 0 2n
-wrdata spans.txt v(vd) i(vc0p) i(vc0n) i(vi0p) i(vi0n) i(vc2p) i(vc2n) i(vi2p) i(vi2n) i(vc13p) i(vc13n) i(vi13p) i(vi13n)
+wrdata spans.txt v(vd) i(vc0p) i(vc0n) i(vi0p) i(vi0n) i(vc2p) i(vc2n) i(vi2p) i(vi2n) i(vc13p) i(vc13n) i(vi13p) i(vi13n) v(code0) v(code1) v(code2) v(code3) v(code4)
 
 * Evaluation run: two evaluations at code 16, the first at -6.5 LSB from a
 * clock-low operating point and the second at +9.5 LSB, 20 ns later. The

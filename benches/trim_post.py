@@ -19,6 +19,7 @@ CODES = 32
 SLICES = (0, 2, 13)
 TARGETS = {0: 2.0, 2: 4.0, 13: -1.0}
 SETTLE, RAMP, HOLD = 50e-9, 150e-9, 100e-9
+RAMP_LEVELS = (-6.0, 9.0)
 CODES_START = SETTLE + 2 * RAMP + HOLD
 WINDOW = 5.0
 SPAN_CODES = (0, 15, 16, 31)
@@ -31,11 +32,25 @@ MEASURED = tuple(f"xcomp{k}" for k in SLICES)
 COMPARATORS = MEASURED + tuple(f"xslice{k}.xcomp" for k in range(16) if k not in SLICES) + ("xmsbhi", "xmsblo")
 
 
-def load(path):
+def load(path, extra=0):
     data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != 2 + 4 * len(SLICES) or data.shape[0] < 100:
-        raise ValueError(f"{path}: expected time, vd and {4 * len(SLICES)} ammeter columns, got shape {data.shape}")
+    if data.shape[1] != 2 + 4 * len(SLICES) + extra or data.shape[0] < 100:
+        raise ValueError(f"{path}: expected time, vd, {4 * len(SLICES)} ammeter and {extra} more columns, "
+                         f"got shape {data.shape}")
     return data
+
+
+def check_span_run(time, level, bits):
+    """Fail unless each span ramp runs at its code between its two levels."""
+    low, high = SPAN_LEVELS
+    code = (bits > bits.max() / 2).astype(int) @ (1 << np.arange(bits.shape[1]))
+    for number, start in SPAN_STARTS.items():
+        inside = (time >= start) & (time <= start + 2 * SPAN_RAMP)
+        if np.any(code[inside] != number):
+            raise ValueError(f"the span ramp at {start * 1e9:g} ns runs at codes {sorted(set(code[inside]))}, not {number}")
+        knots = np.interp([start, start + SPAN_RAMP, start + 2 * SPAN_RAMP], time, level)
+        if np.max(np.abs(knots - [low, high, low])) > 0.01:
+            raise ValueError(f"the span ramp at {start * 1e9:g} ns passes {knots} LSB, not {low}, {high}, {low}")
 
 
 def read(folder):
@@ -64,11 +79,12 @@ def direct_trips(folder, time, level, core, trim):
     The ramp at code 0 is the first part of read()'s record, and the ramps
     at codes 15, 16 and 31 follow each other in spans.txt.
     """
-    spans = load(folder / "spans.txt")
+    spans = load(folder / "spans.txt", extra=5)
     last = max(SPAN_STARTS.values()) + 2 * SPAN_RAMP
     if spans[-1, 0] < last * (1 - 1e-9):
         raise ValueError(f"the span run ended at {spans[-1, 0] * 1e9:.1f} ns, before its last ramp")
-    ramps = {0: (time, level, {k: core[k] + trim[k] for k in SLICES}, SETTLE, RAMP, (-6.0, 9.0))}
+    check_span_run(spans[:, 0], spans[:, 1] / LSB, spans[:, -5:])
+    ramps = {0: (time, level, {k: core[k] + trim[k] for k in SLICES}, SETTLE, RAMP, RAMP_LEVELS)}
     into = {k: -(spans[:, 4 + 4 * n] - spans[:, 5 + 4 * n]) for n, k in enumerate(SLICES)}
     for code, start in SPAN_STARTS.items():
         ramps[code] = (spans[:, 0], spans[:, 1] / LSB, into, start, SPAN_RAMP, SPAN_LEVELS)
@@ -86,7 +102,7 @@ def span(trips):
     return min(abs(trips[0] - centre), abs(trips[31] - centre))
 
 
-def fold(time, level, current, start=SETTLE, ramp=RAMP, levels=(-6.0, 9.0)):
+def fold(time, level, current, start=SETTLE, ramp=RAMP, levels=RAMP_LEVELS):
     """A differential current against the input, the mean of the rising and falling ramps."""
     grid = np.linspace(levels[0] + 0.5, levels[1] - 0.5, round((levels[1] - levels[0] - 1) / 0.025) + 1)
     rising = (time > start) & (time < start + ramp)

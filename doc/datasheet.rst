@@ -192,7 +192,8 @@ codes 15 and 16) to the trip at code 0 or 31, each trip read on its own
 ramp with CLK held low. The step is read from the code-0 ramp with each
 code's DAC current added. The least span is 3.031 LSB (slice 0, ss_cold,
 -40 C) and the largest step 0.294 LSB (slice 0, ff_hot, 85 C), so both
-rows hold with margins of 1 to 2 %. The trim line holds its unit current
+rows hold with margins of 1 to 2 %. The other slices, run outside CI at
+those two corners, give 3.024 LSB (slice 8) and 0.295 LSB at worst. The trim line holds its unit current
 at a fixed fraction of a folder tail (within 0.8 % over the corners and
 temperatures), while the fold's slope at the crossings falls against the
 tail when hot and at ff. The span therefore grows by about 9 % from -40 to

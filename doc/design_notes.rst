@@ -839,7 +839,19 @@ Both rows hold, the span by 1.0 % (slice 0, ss_cold, -40 C) and the step
 by 2.0 % (slice 0, ff_hot, 85 C). The ratio of the largest step to the
 least span is 0.097, so the two margins can only be traded against each
 other. The .ci/run of commit a8de94d gave the same trim figures and ended
-in SIGNOFF PASS on both configurations. The start-up bench at ss_cold gave
+in SIGNOFF PASS on both configurations.
+
+The trim bench measures slices 0, 2 and 13, so the other thirteen slices
+were run outside CI in scratch copies of the deck, each with one slice's
+outputs and trim line in slice 0's place and the input shifted by a
+constant so that its crossing falls at slice 0's. At ss_cold and -40 C the
+least span was 3.024 LSB (slice 8) on VBT0, 3.040 LSB (slice 15) on VBT1
+and 3.075 LSB (slice 6) on VBT2, and at ff_hot and 85 C the largest step
+was 0.295 LSB (slices 4 and 8), 0.293 LSB (slice 3) and 0.280 LSB. Slice 8
+therefore spans 0.007 LSB less than the row's figure, and every slice
+meets both rows. The slices on VBT0 and VBT2 were also run at ss_cold and
+85 C and at ff_hot and -40 C, where every span was above 3.15 LSB and
+every step below 0.29 LSB. The start-up bench at ss_cold gave
 966.5 ns at 85 C after the 10 ns ramp (964.3 ns before), because VBT1 now
 slews on 1 % less current. With ten mismatch samples at tt and 27 C
 (`signoff sim signoff/gibfold.toml trim --corner tt --samples 10 --at

@@ -91,11 +91,11 @@ def test_trim_reports_a_lost_crossing(tmp_path):
         trim_post.trip(grid, current, 31 * 2 * 3e-6, trim_post.TARGETS[0], "slice 0")
 
 
-def write_span_ramps(folder, unit, droop):
+def write_span_ramps(folder, unit, droop, flip=0):
     """Ramps at codes 15, 16 and 31 on a linear fold of 7 uA/LSB, falling at
     slice 13 as on the chip, where the DAC current falls by droop per LSB of
     input, so that adding the current read at -6 LSB to the code-0 fold
-    misplaces each trip."""
+    misplaces each trip. Flip inverts code bits in the record."""
     low, high = trim_post.SPAN_LEVELS
     starts = sorted(trim_post.SPAN_STARTS.items(), key=lambda item: item[1])
     time = np.linspace(0, starts[-1][1] + 2 * trim_post.SPAN_RAMP, 8001)
@@ -112,7 +112,8 @@ def write_span_ramps(folder, unit, droop):
         dac = (2 * code - 31) * unit * (1 - droop * (level + 6))
         core_p, core_n = -core / 2, core / 2
         columns += [core_p, core_n, core_p - dac / 2, core_n + dac / 2]
-    np.savetxt(folder / "spans.txt", np.stack(columns, axis=1), header="time vd currents", comments="")
+    columns += [((code ^ flip) >> bit & 1) * 1.8 for bit in range(5)]
+    np.savetxt(folder / "spans.txt", np.stack(columns, axis=1), header="time vd currents codes", comments="")
 
 
 def test_trim_span_is_read_from_the_ramps_at_each_code(tmp_path):
@@ -142,4 +143,12 @@ def test_trim_fails_on_a_short_span_run(tmp_path):
     np.savetxt(tmp_path / "spans.txt", data[: len(data) * 3 // 4], header="time vd currents", comments="")
     time, level, core, trim = trim_post.read(tmp_path)
     with pytest.raises(ValueError):
+        trim_post.direct_trips(tmp_path, time, level, core, trim)
+
+
+def test_trim_fails_on_a_span_ramp_at_the_wrong_code(tmp_path):
+    write_trim(tmp_path, 0.7e-6)
+    write_span_ramps(tmp_path, 0.7e-6, 0.0, flip=16)
+    time, level, core, trim = trim_post.read(tmp_path)
+    with pytest.raises(ValueError, match="codes"):
         trim_post.direct_trips(tmp_path, time, level, core, trim)

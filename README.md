@@ -90,10 +90,11 @@ units (model_trim_residual), the bubble filter skipping the top comparator
 sample. It does not gate the sign-off. Items still open are listed in
 `signoff/pending`: the folder tail's spread passes on its ten samples
 while a sensitivity estimate puts it near 3.9 %, the trim step is judged
-without mismatch, the skew and trim residual rows fail on another
-fixed-seed draw of the same circuit, and the CI's CPU time has not been
-cut (this run took 23 minutes on a machine about 2.5 times faster than
-that of the earlier 58-minute run, judged by the adc bench's CPU minutes).
+without mismatch, the skew and trim residual rows fail on the fixed-seed
+draw of a netlist with more bias devices although neither moves without
+mismatch, and the CI's CPU time has not been cut (this run took 23
+minutes on a machine about 2.5 times faster than that of the earlier
+58-minute run, judged by the adc bench's CPU minutes).
 
 ## Commands
 
