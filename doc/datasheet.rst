@@ -94,6 +94,9 @@ its sign-off combine them as listed in section 4.
      - 100 MHz
      -
 
+The code is defined only within full scale. Beyond it the code is not
+clipped and can wrap to a code inside the range.
+
 4. Performance
 ==============
 
@@ -286,7 +289,9 @@ The folder-tail spread (bias_spread_folder_tail) is measured on the MSB
 path's tail, which has the core tails' size and gate, over ten fixed-seed
 samples. An operating-point sensitivity estimate from the kit's matching
 constants puts its sigma near 3.9 %, above the ten samples' 2.3 %, so the
-spread of a given die can exceed the row's 3 %. The start-up row's worst
+spread of a given die can exceed the row's 3 %. The trim line's current is
+a fixed fraction of a folder-type tail, so its spread follows the folder
+tail's and can also exceed 3 %. The start-up row's worst
 case is 966.5 ns at ss_cold and 85 C after the 10 ns supply ramp.
 
 4.3 Model and logic
@@ -366,6 +371,9 @@ below.
      - 1
      - tt
      - logic
+
+The model takes each transition's crossing from the front end's DC sweep,
+so model_agreement does not test its fold and interpolation equations.
 
 The 48.8 MHz SNDR of the model (a stretch row) is set by the folder
 bandwidth, which the model applies as one pole after the fold. In the

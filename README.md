@@ -22,6 +22,9 @@ parameters come from block runs of the transistors at the same corner and
 sample, carries the long records (histogram, 48.8 MHz spectrum), and the
 encoder goes through the stock OpenROAD flow on sky130_fd_sc_hd.
 
+The code is defined only within the 1.0 V full scale: beyond it, it is not
+clipped and can wrap to a code inside the range.
+
 ## Block diagram
 
 ```
