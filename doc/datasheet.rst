@@ -196,12 +196,12 @@ ramp with CLK held low. The step is read from the code-0 ramp with each
 code's DAC current added. The least span is 3.031 LSB (slice 0, ss_cold,
 -40 C) and the largest step 0.294 LSB (slice 0, ff_hot, 85 C), so both
 rows hold with margins of 1 to 2 %. The other slices, run outside CI at
-those two corners, give 3.024 LSB (slice 8) and 0.295 LSB at worst. The trim line holds its unit current
-at a fixed fraction of a folder tail (within 0.8 % over the corners and
-temperatures), while the fold's slope at the crossings falls against the
-tail when hot and at ff. The span therefore grows by about 9 % from -40 to
-85 C, and a wider span at the cold corner would take a larger step at the
-hot one.
+those two corners, give 3.024 LSB (slice 8) and 0.295 LSB at worst. The
+trim line holds its unit current at a fixed fraction of a folder tail
+(within 0.8 % over the corners and temperatures), while the fold's slope
+at the crossings falls against the tail when hot and at ff. The span
+therefore grows by about 9 % from -40 to 85 C, and a wider span at the
+cold corner would take a larger step at the hot one.
 
 4.2 Bias, loops and headroom
 ----------------------------
@@ -289,10 +289,10 @@ The folder-tail spread (bias_spread_folder_tail) is measured on the MSB
 path's tail, which has the core tails' size and gate, over ten fixed-seed
 samples. An operating-point sensitivity estimate from the kit's matching
 constants puts its sigma near 3.9 %, above the ten samples' 2.3 %, so the
-spread of a given die can exceed the row's 3 %. The trim line's current is
-a fixed fraction of a folder-type tail, so its spread follows the folder
-tail's and can also exceed 3 %. The start-up row's worst
-case is 966.5 ns at ss_cold and 85 C after the 10 ns supply ramp.
+spread of a given die can exceed the row's 3 %. The trim line's current
+follows a folder tail's (section 4.1), so its spread
+(bias_spread_trim_line) can also exceed 3 %. The start-up row's worst case
+is 966.5 ns at ss_cold and 85 C after the 10 ns supply ramp.
 
 4.3 Model and logic
 -------------------
